@@ -1,0 +1,63 @@
+# Quolna build and simulation targets
+
+PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG := signoff/quolna.toml
+BENCHES := sp calsim startup bias_step
+
+CELLS := gain_stage bias_mirror bias_dac strongarm
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+COSIM := build/rtl/cal_sar_cosim.vvp
+
+CORNER ?= typ
+SEEDS ?= 20
+ifeq ($(CORNER),slow)
+CORNER_LIST := slow_cold slow_hot
+else
+CORNER_LIST := $(CORNER)
+endif
+
+.PHONY: all netlists rtl test typical corners mc calsim layout model flow datasheet clean
+
+all: netlists rtl
+
+netlists: $(NETLISTS)
+
+# xschem fails now and then without a HOME folder of its own, so one is made first
+build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
+	@mkdir -p $(HOME)/.xschem build/xschem
+	xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) -o build/xschem -N $*.spice $< >build/xschem/$*.log 2>&1 || true
+	@grep -qi '^\*\*\.subckt $* ' $@ || { cat build/xschem/$*.log; echo "xschem wrote no netlist for $*"; rm -f $@; exit 1; }
+
+rtl: $(COSIM)
+
+$(COSIM): rtl/cal_sar.sv rtl/cal_sar_cosim.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -s cal_sar_cosim -o $@ $^
+
+test: all
+	$(PYTHON) -m pytest -q tests
+	bash tests/rtl/run.sh
+
+# one corner, every bench
+typical: all
+	for bench in $(BENCHES); do $(SIGNOFF) sim $(CONFIG) $$bench --corner typ || exit 1; done
+
+corners: all
+	for corner in $(CORNER_LIST); do for bench in $(BENCHES); do \
+	  $(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner || exit 1; done; done
+
+mc: all
+	$(SIGNOFF) sim $(CONFIG) calsim --corner slow_cold --samples $(SEEDS)
+
+calsim: all
+	$(SIGNOFF) sim $(CONFIG) calsim --corner $(CORNER)
+
+layout model flow datasheet:
+	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
+
+clean:
+	rm -rf build

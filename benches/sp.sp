@@ -1,0 +1,125 @@
+Quolna S-parameters and noise figure at the calibrated bias
+
+.include ../spice/quolna.spice
+
+.param vdd=1.2
+.param iref_design=2m
+
+vdda vdda 0 {vdd}
+
+* code lines, set by the search below
+vc4 c4_src 0 dc 0
+vc3 c3_src 0 dc 0
+vc2 c2_src 0 dc 0
+vc1 c1_src 0 dc 0
+vc0 c0_src 0 dc 0
+vhalf half_src 0 dc 0
+rc4 c4_src code4 100
+rc3 c3_src code3 100
+rc2 c2_src code2 100
+rc1 c1_src code1 100
+rc0 c0_src code0 100
+rhalf half_src half 100
+
+* comparator clock held low, decision output lightly loaded
+vcmp cmp_src 0 dc 0
+rcmp cmp_src cmp_clk 100
+cdec dec 0 5f
+
+* cs held at the decision voltage, the meter reads the replica current
+vhold iref 0 {0.65*vdd}
+
+xdut rf_in rf_out vdda 0 iref code4 code3 code2 code1 code0 half cmp_clk dec quolna
+
+* 50 ohm ports
+* rsrc is a short for .sp and becomes the 290 K source for .noise. ngspice adds tnom
+* to a resistor's instance temperature in its noise, so -10.15 C gives 290 K; the
+* control block measures that temperature and withholds nf_db if it is off.
+vp1 src 0 dc 0 ac 1 portnum 1 z0 50
+rsrc src rf_in 1e-3 temp=-10.15
+vp2 rf_out 0 dc 0 ac 0 portnum 2 z0 50
+
+.control
+set num_threads=1
+let vs = @vdda[dc]
+let iref_target = 2m
+let tcorner = $temp
+if tcorner > 42
+  let tother = 0
+else
+  let tother = 85
+end
+
+* pass 1 searches at the corner's own temperature, pass 2 at the other end of the range
+foreach pass 1 2
+  if $pass = 2
+    option temp = $&tother
+  end
+
+  * successive approximation as cal_sar does it, half unit off during the trials
+  alter vhalf dc = 0
+  foreach bit 4 3 2 1 0
+    alter vc$bit dc = 0
+  end
+  let code = 0
+  let weight = 16
+  foreach bit 4 3 2 1 0
+    alter vc$bit dc = $&vs
+    op
+    let ir = -vhold#branch
+    if ir > iref_target
+      alter vc$bit dc = 0
+    else
+      let code = code + weight
+    end
+    let weight = weight / 2
+  end
+  alter vhalf dc = $&vs
+  option temp = $&tcorner
+  op
+  let ir = -vhold#branch
+  let replica_ma = ir * 1000
+
+  * S-parameters
+  alter vp1 z0 = 50
+  alter rsrc = 1e-3
+  sp lin 239 1e9 120e9 0
+  let s11db = db(S_1_1)
+  let s21db = db(S_2_1)
+  let delta = S_1_1*S_2_2 - S_1_2*S_2_1
+  let rollett = (1 - mag(S_1_1)^2 - mag(S_2_2)^2 + mag(delta)^2)/(2*mag(S_1_2*S_2_1))
+  meas sp s21_at60 find s21db at=60e9
+  meas sp s11_worst max s11db from=57e9 to=64e9
+  let k_low = vecmin(rollett)
+  let delta_high = vecmax(mag(delta))
+
+  if $pass = 1
+    echo "code = $&code"
+    echo "replica_ma = $&replica_ma"
+    echo "s21_db = $&s21_at60"
+    echo "s11_max_db = $&s11_worst"
+    echo "k_min = $&k_low"
+    echo "delta_max = $&delta_high"
+
+    * noise figure, the output port stays a noiseless 50 ohm load
+    alter vp1 z0 = 1e-3
+    alter rsrc = 50
+    noise v(rf_out) vp1 lin 1 60e9 60e9 1
+    let kboltz = 1.380649e-23
+    let gain = onoise_spectrum/inoise_spectrum
+    let source_kelvin = onoise_rsrc^2/(4*kboltz*50*gain^2)
+    let nf = 10*log10(inoise_spectrum^2/(4*kboltz*290*50))
+    if abs(source_kelvin - 290) < 0.5
+      echo "nf_db = $&nf"
+    else
+      echo "error: the source resistor is at $&source_kelvin K, not 290 K"
+    end
+    destroy all
+  else
+    echo "frozen_code = $&code"
+    echo "s21_frozen_db = $&s21_at60"
+    echo "k_frozen_min = $&k_low"
+  end
+end
+.endc
+.end

@@ -1,0 +1,70 @@
+Quolna bias DAC start-up from 0 V, fast and slow supply ramps
+
+.param vdd=1.2
+.param tramp=10n
+.param tstop=2u
+
+* Supply ramps of 10 ns and 5 us. The DAC current follows vdda while it still rises,
+* so a linear ramp spends its last 10% inside the settling time; 5 us keeps that to 500 ns.
+* Code 16 follows the supply through kit buffers.
+vdda vdda 0 pwl(0 0 {tramp} {vdd})
+vhi hi_src 0 pwl(0 0 {tramp} {vdd})
+rhi hi_src hi 1k
+rlow low 0 1k
+xb4 code4 hi vdda 0 sg13g2_buf_1
+xb3 code3 low vdda 0 sg13g2_buf_1
+xb2 code2 low vdda 0 sg13g2_buf_1
+xb1 code1 low vdda 0 sg13g2_buf_1
+xb0 code0 low vdda 0 sg13g2_buf_1
+xbh half low vdda 0 sg13g2_buf_1
+
+xdac vdda 0 out code4 code3 code2 code1 code0 half bias_dac
+vidac out nb 0
+xmirror nb vb1 vb2 cs 0 bias_mirror
+
+* replica held at the decision voltage, following the supply
+vcs cs_src 0 pwl(0 0 {tramp} {0.65*vdd})
+vics cs_src cs 0
+
+.tran 1n {tstop} 0 2n uic
+
+.control
+set num_threads=1
+
+* Code 16 is 52 units, 2.0 mA at slow_cold. A current that ends below
+* 80% of that is a reference that did not start.
+let i_design = 2e-3
+let worst = 0
+
+foreach ramp 10e-9 5e-6
+  alterparam tramp = $ramp
+  let tstop_value = $ramp + 2e-6
+  alterparam tstop = $&tstop_value
+  reset
+  save i(vidac) v(vdda)
+  run
+  linearize i(vidac) v(vdda)
+  let t = time
+  let vd = v(vdda)
+  let i_out = i(vidac)
+  let t90 = vecmin(t + 1 - (vd gt 0.9 * vecmax(vd)))
+  let final_win = (t gt vecmax(t) - 100e-9)
+  let i_final = mean(i_out * final_win) / mean(final_win)
+  let outside = (t gt t90) * (abs(i_out - i_final) gt 0.005 * i_final)
+  let t_settle = (vecmax(t * outside) - t90) * 1e9
+  if t_settle lt 0
+    let t_settle = 0
+  end
+  if i_final lt 0.8 * i_design
+    let t_settle = 1e6
+  end
+  let i_final_ma = 1e3 * i_final
+  echo "ramp $ramp s: final $&i_final_ma mA, settled after $&t_settle ns"
+  if t_settle gt worst
+    let worst = t_settle
+  end
+end
+
+echo "time_ns = $&worst"
+.endc
+.end

@@ -1,0 +1,52 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reading the requirement, the plan and the kit's model cards and by hand calculation. Nothing was simulated in that review. Each finding below changed the plan, and the last column names the run that now covers it. A later reading of the plan added the cases in the second table, and each of those was checked by the shortest simulation that shows it.
+
+Plan review
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 8 36 24
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The half unit on during the trials and off afterwards leaves the code 0.5 to 1.5 LSB low, 5.5% worst case, every error negative.
+     - high
+     - The half unit is off during the trials and switched on after the last decision, so the error is within half an LSB plus DNL. The error is printed as a magnitude.
+     - calsim ``cal_error_pct`` over 20 samples at slow_cold; the cal_sar testbench checks the half-unit sequence.
+   * - The replica is read near vdda but trimmed at 0.65 vdda. Self-heating makes the reading 3.4 to 5.3% high with a perfect trim.
+     - high
+     - After ``cal_done`` the testbench holds cs at the decision voltage through a meter and reads the replica there.
+     - calsim ``cal_error_pct``.
+   * - The DAC range leaves out the 10% area sigma of every npn13G2 instance, so samples at slow_cold peg at code 31 and end about 11% low.
+     - high
+     - Qb and Qr of two separate instances each, a temperature-compensated local reference, 36 always-on units (range 1.86 to 1, LSB at most 2.8%).
+     - calsim ``cal_error_pct`` over 20 samples; the DAC range table in the design notes.
+   * - A 1.5 to 2 us transient at sub-picosecond steps with about 120 PSP devices takes 12 to 67 minutes a run.
+     - high
+     - One PMOS per DAC bit, calibration at the step that its clock edges need, sub-picosecond steps only in a 3 ns burst after ``cal_done``.
+     - Seconds per calsim run in the design notes, and CI's wall time.
+   * - Switching 16 units at their gates dumps about 0.5 pC on the gate line, which recovers in 23 to 46 ns against one 20 ns cycle.
+     - medium
+     - Four cycles per bit (27 in all against 40) and a DAC switching scheme that settles within three.
+     - bias_step ``overshoot_pct`` and ``settle_ns``; calsim ``cal_error_pct``.
+   * - At one current density the two stages cannot both resonate at 60 GHz with their windings alone.
+     - medium
+     - Each winding is tuned by the device capacitance plus a kit MIM trim capacitor, with the target written beside the devices.
+     - sp ``s21_db`` and ``s11_max_db`` at every corner.
+   * - Budgets taken at 27 C: at 85 C the windings lose Q, the input transformer adds more noise and the stage MSG falls.
+     - medium
+     - Budgets rewritten at 85 C, D raised to 1 mA per emitter, gain at slow_hot named the main risk.
+     - sp at slow_hot; the insertion-loss tests at 27 C.
+   * - Calibration could finish before the local reference has started, driving the code to 31.
+     - medium
+     - rst_n is released at least 1 us after vdda passes 90% (calsim does exactly that), the startup row times settling to 0.5%, cal_sar holds off four cycles.
+     - startup at both ramps; calsim at every corner.
+   * - The startup testbench passed a reference stuck at zero current, because it was already within 2% of its own final value.
+     - medium
+     - The testbench prints a failing time when the current ends below 80% of its design value, and runs a fast and a slow ramp.
+     - startup, and the planted fault that leaves out the start-up device.

@@ -1,0 +1,163 @@
+Transformer models
+==================
+
+The three transformers are stacked single-turn octagons. T1 (input) and T3 (output) are
+non-flipped, so their feed lines overlap and the coupling is strong (k 0.91). T2 (interstage)
+is flipped, with one winding rotated by 180 degrees, which weakens the coupling to k 0.56. The
+models sit outside the drawn core and carry their feed lines, because the extraction gives no
+inductance.
+
+Each model is the lumped pi circuit of the planar-transformer modelling paper (Section 3). Every
+winding has a series inductance and resistance, the two inductances are coupled by K, each
+terminal has an oxide capacitance to a substrate branch (R in parallel with C), and the windings
+are joined by a coupling capacitance, split between the two ends. The subcircuits are
+``xfmr_nonflipped`` and ``xfmr_flipped`` with ports ``p1 p2 s1 s2 sub``. The dots are on p1 and
+s1, and sub is the substrate terminal.
+
+Fitting
+-------
+
+The targets are the measured figures at 60 GHz of the millimetre-wave transformer topologies
+paper (Section III, Table II). They are read from the Z-parameters as in the planar-transformer
+modelling paper (Sections 5 and 6), with port 1 between p1 and ground, port 2 between s1 and
+ground, and p2, s2 and sub grounded:
+
+* L = Im(Z11)/w and Q = Im(Z11)/Re(Z11) for the primary, and likewise from Z22 for the secondary
+* k = Im(Z21)/sqrt(Im(Z11) Im(Z22))
+
+The minimum insertion loss is 10 log10 of the maximum available gain. For a series R, L, K
+circuit it follows from Q and k alone, which gives -1.92 dB for the flipped figures and -1.66 dB
+for the non-flipped ones. The capacitances move it, so the fit takes it as a sixth target. The
+oxide and substrate elements are fixed (a patterned shield is assumed under each transformer, so
+the substrate branch is a low 60 ohm at each terminal), and the two inductances, two resistances,
+K and the coupling capacitance are solved for. Each target is met to better than 0.01%.
+
+The models are written by::
+
+    python3 scripts/fit_xfmr.py --check
+
+which fits both, writes ``spice/xfmr_flipped.spice`` and ``spice/xfmr_nonflipped.spice``, and with
+``--check`` runs ngspice (``.sp`` from the written files) and reads the figures back. Never edit
+the model files by hand. The table below is from that ngspice run.
+
+.. list-table:: Figures at 60 GHz, ngspice on the written models
+   :header-rows: 1
+
+   * - model
+     - temperature
+     - LP (pH)
+     - LS (pH)
+     - QP
+     - QS
+     - k
+     - minimum insertion loss (dB)
+   * - flipped
+     - 27 C
+     - 206.0
+     - 204.0
+     - 7.80
+     - 8.20
+     - 0.560
+     - -1.920
+   * - flipped
+     - 85 C
+     - 205.8
+     - 203.7
+     - 6.37
+     - 6.72
+     - 0.561
+     - -2.334
+   * - non-flipped
+     - 27 C
+     - 177.0
+     - 182.0
+     - 5.70
+     - 5.70
+     - 0.910
+     - -1.660
+   * - non-flipped
+     - 85 C
+     - 176.6
+     - 181.5
+     - 4.63
+     - 4.63
+     - 0.914
+     - -2.028
+
+.. list-table:: Element values
+   :header-rows: 1
+
+   * - element
+     - flipped
+     - non-flipped
+   * - primary inductance Lp
+     - 186.66 pH
+     - 164.70 pH
+   * - secondary inductance Ls
+     - 182.61 pH
+     - 168.98 pH
+   * - primary resistance Rp at 27 C
+     - 7.940 ohm
+     - 10.473 ohm
+   * - secondary resistance Rs at 27 C
+     - 7.091 ohm
+     - 10.445 ohm
+   * - coupling K
+     - 0.5510
+     - 0.8980
+   * - coupling capacitance (total, half at each end)
+     - 4.82 fF
+     - 9.44 fF
+   * - oxide capacitance, each primary terminal
+     - 2.25 fF
+     - 1.50 fF
+   * - oxide capacitance, each secondary terminal
+     - 3.00 fF
+     - 1.95 fF
+   * - substrate branch, each terminal
+     - 60 ohm and 1 fF
+     - 60 ohm and 1 fF
+
+The inductances are below the measured L because the shunt and coupling capacitances raise the
+effective inductance at 60 GHz. The flipped model has more oxide capacitance because part of each
+winding is not covered by the other.
+
+Temperature
+-----------
+
+The winding resistors use a model with tc1 = 0.004 and tnom = 27, which is aluminium's
+coefficient. At 85 C the resistance is 23% higher, so Q falls by the same factor and the
+insertion loss grows by about 0.4 dB a transformer, as the table shows. Only the 27 C figures are
+targets. Skin effect is not modelled, so the resistance is the 60 GHz value at every frequency,
+and Q below about 40 GHz is lower than measured. This errs on the lossy side for gain and noise
+away from the band, and helps low-frequency stability.
+
+Minimum insertion loss measurement
+----------------------------------
+
+``python/insertion_loss.py`` reads a two-port Touchstone file with scikit-rf and returns the
+worst (most negative) minimum insertion loss in a band, from ``Network.max_gain``. For example::
+
+    python3 python/insertion_loss.py xfmr_flipped.s2p --band 59e9 61e9
+    min_insertion_loss_db = -1.9200
+
+It raises ``InsertionLossError`` for a missing file, data that is not a two-port, a band outside
+the data, and a file that does not parse. Note that a Touchstone 1.0 two-port whose frequency
+falls from one row to the next starts its noise block there, so rows must be written in rising
+frequency.
+
+The tests in ``tests/test_insertion_loss.py`` write the two models' S-parameters with ngspice
+(``wrs2p``) at test time and check -1.92 dB and -1.66 dB within 0.05 dB at 60 GHz. ngspice is
+required and the test fails without it. The other cases are in ``tests/cases/il_*``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - expected
+   * - il_lossless.s2p (S11 = S22 = j0.6, S21 = 0.8)
+     - 0 dB, although S21 alone is -1.94 dB
+   * - il_worst_first.s2p, il_worst_last.s2p (matched 1, 2 and 3 dB attenuators)
+     - -3 dB in both orders, -2 dB when the band stops at 60 GHz
+   * - il_one_port.s1p, il_missing_port.s2p, il_garbled.s2p, a missing file
+     - error

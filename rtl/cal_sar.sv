@@ -1,0 +1,112 @@
+`timescale 1ns/1ps
+
+// Bias calibration by successive approximation on the 5-bit DAC code.
+// After the synchronised reset release we wait a few cycles for the bias line,
+// then try each bit from the MSB, holding it for CYCLES_PER_BIT cycles and
+// keeping it when the comparator says the replica is still below the reference.
+// After the last decision the half unit is switched on, and one cycle later
+// cal_done rises and the comparator clock stops.
+module cal_sar #(
+    parameter int CYCLES_PER_BIT = 4,
+    parameter int HOLD_OFF_CYCLES = 4
+) (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       dec,
+    output logic [4:0] code,
+    output logic       half,
+    output logic       cmp_clk,
+    output logic       cal_done
+);
+
+    localparam int TIMER_WIDTH = $clog2(
+        (CYCLES_PER_BIT > HOLD_OFF_CYCLES ? CYCLES_PER_BIT : HOLD_OFF_CYCLES) + 1
+    );
+
+    typedef enum logic [1:0] {
+        HOLD_OFF,
+        SEARCH,
+        FINISH,
+        DONE
+    } state_t;
+
+    // reset synchroniser
+    logic [1:0] reset_sync;
+    logic       rst_sync_n;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) reset_sync <= 2'b00;
+        else        reset_sync <= {reset_sync[0], 1'b1};
+    end
+
+    assign rst_sync_n = reset_sync[1];
+
+    // sequencer
+    state_t                 state;
+    logic [TIMER_WIDTH-1:0] timer;
+    logic [4:0]             trial;
+    logic [4:0]             kept;
+
+    assign kept = dec ? code : (code & ~trial);
+
+    always_ff @(posedge clk or negedge rst_sync_n) begin
+        if (!rst_sync_n) begin
+            state    <= HOLD_OFF;
+            timer    <= '0;
+            trial    <= 5'b10000;
+            code     <= 5'b00000;
+            half     <= 1'b0;
+            cal_done <= 1'b0;
+        end else begin
+            case (state)
+                HOLD_OFF: begin
+                    if (timer == TIMER_WIDTH'(HOLD_OFF_CYCLES - 1)) begin
+                        timer <= '0;
+                        code  <= trial;
+                        state <= SEARCH;
+                    end else begin
+                        timer <= timer + 1'b1;
+                    end
+                end
+
+                SEARCH: begin
+                    if (timer == TIMER_WIDTH'(CYCLES_PER_BIT - 1)) begin
+                        timer <= '0;
+                        if (trial[0]) begin
+                            code  <= kept;
+                            half  <= 1'b1;
+                            state <= FINISH;
+                        end else begin
+                            code  <= kept | (trial >> 1);
+                            trial <= trial >> 1;
+                        end
+                    end else begin
+                        timer <= timer + 1'b1;
+                    end
+                end
+
+                FINISH: begin
+                    cal_done <= 1'b1;
+                    state    <= DONE;
+                end
+
+                default: ;
+            endcase
+        end
+    end
+
+    // comparator clock gate
+    // The gate passes the inverted clock, so the comparator evaluates on the
+    // falling edge and its decision has half a cycle to settle before the
+    // rising edge that samples it. The enable latch is transparent while clk
+    // is high, which keeps cmp_clk free of glitches.
+    logic enable_latched;
+
+    always_latch begin
+        if (!rst_sync_n)  enable_latched = 1'b0;
+        else if (clk)     enable_latched = (state == SEARCH);
+    end
+
+    assign cmp_clk = ~clk & enable_latched;
+
+endmodule

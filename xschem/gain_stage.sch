@@ -1,0 +1,64 @@
+v {xschem version=3.4.8RC file_version=1.3}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname nx=@nx base_w=@base_w base_l=@base_l collector_w=@collector_w collector_l=@collector_l damp_l=@damp_l"
+template="name=x1 nx=2 base_w=3.3u base_l=3.3u collector_w=4.2u collector_l=4.2u damp_l=1.85u"
+}
+V {}
+S {}
+E {}
+T {One emitter group, grounded emitter, 1.0 mA per emitter set by the bias mirror} -420 -220 0 0 0.3 0.3 {}
+T {Base trim: with the device and wire load it tunes the transformer secondary at b} -420 -190 0 0 0.25 0.25 {}
+T {Collector trim in series with rppd: tunes the next primary at c and lowers its Q, so K stays above 1 at fast_cold} -420 -165 0 0 0.25 0.25 {}
+T {Wire loads are estimates (5 fF a node) until the core is drawn} -420 -140 0 0 0.25 0.25 {}
+C {ipin.sym} -400 -80 0 0 {name=p1 lab=b
+format="*+ nx=2 base_w=3.3u base_l=3.3u collector_w=4.2u collector_l=4.2u damp_l=1.85u
+*.ipin @lab"}
+C {iopin.sym} -400 -50 0 0 {name=p2 lab=c}
+C {iopin.sym} -400 -20 0 0 {name=p3 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=Q1
+model=npn13G2
+spiceprefix=X
+Nx=\{nx\}}
+C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=c}
+C {lab_pin.sym} -20 0 0 0 {name=l2 lab=b}
+C {lab_pin.sym} 20 30 0 1 {name=l3 lab=vss}
+C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} -200 0 0 0 {name=C1
+model=cap_cmim
+w=\{base_w\}
+l=\{base_l\}
+m=1
+spiceprefix=X}
+C {lab_pin.sym} -200 -30 0 0 {name=l5 lab=b}
+C {lab_pin.sym} -200 30 0 0 {name=l6 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} -300 0 0 0 {name=C2
+model=cparasitic
+C=5f
+spiceprefix=X}
+C {lab_pin.sym} -300 -30 0 0 {name=l7 lab=b}
+C {lab_pin.sym} -300 30 0 0 {name=l8 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 200 0 0 0 {name=C3
+model=cap_cmim
+w=\{collector_w\}
+l=\{collector_l\}
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 200 -30 0 0 {name=l9 lab=c}
+C {lab_pin.sym} 200 30 0 0 {name=l10 lab=damp}
+C {sg13g2_pr/rppd.sym} 200 120 0 0 {name=R1
+w=2e-6
+l=\{damp_l\}
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 200 90 0 0 {name=l11 lab=damp}
+C {lab_pin.sym} 200 150 0 0 {name=l12 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 300 0 0 0 {name=C4
+model=cparasitic
+C=5f
+spiceprefix=X}
+C {lab_pin.sym} 300 -30 0 0 {name=l13 lab=c}
+C {lab_pin.sym} 300 30 0 0 {name=l14 lab=vss}

@@ -1,0 +1,93 @@
+import os
+import sys
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from schgen import schematic, symbol
+OUT = sys.argv[1]
+
+P, N, Q, R, C, W = "sg13_lv_pmos", "sg13_lv_nmos", "npn13G2", "rppd", "cap_cmim", "cap_cpara"
+
+def mos(sym, name, w, l, ng, d, g, s, b):
+    return (sym, name, {"w": w, "l": l, "ng": ng}, {"D": d, "G": g, "S": s, "B": b})
+
+def npn(name, c, b, e, nx=1):
+    return (Q, name, {"Nx": nx}, {"C": c, "B": b, "E": e, "S": "vss"})
+
+def res(name, w, l, p, m):
+    return (R, name, {"w": w, "l": l}, {"P": p, "M": m})
+
+def cap(sym, name, p, m, **k):
+    return (sym, name, k, {"c0": p, "c1": m})
+
+# bias_mirror
+mirror = [
+    ("Bias device Qb and replica Qr, two separate Nx=1 instances each so their area mismatch averages",
+     [npn("QB1", "nb", "bb", "vss"), npn("QB2", "nb", "bb", "vss"),
+      npn("QR1", "cs", "br", "vss"), npn("QR2", "cs", "br", "vss")]),
+    ("Base isolation, R = 1k scaled by emitters: 500 ohm for each two-emitter group, 333 ohm for Q2 (3 emitters). Equal length, width scaled",
+     [res("RB", "2e-6", "3.6e-6", "nb", "bb"), res("RR", "2e-6", "3.6e-6", "nb", "br"),
+      res("RV1", "2e-6", "3.6e-6", "nb", "vb1"), res("RV2", "3e-6", "3.6e-6", "nb", "vb2")]),
+    ("Cold-end decaps, 2 x 5 pF per end: 0.27 ohm at 60 GHz, 16 ohm at 1 GHz",
+     [cap(C, "CV1A", "vb1", "vss", w="58e-6", l="58e-6"), cap(C, "CV1B", "vb1", "vss", w="58e-6", l="58e-6"),
+      cap(C, "CV2A", "vb2", "vss", w="58e-6", l="58e-6"), cap(C, "CV2B", "vb2", "vss", w="58e-6", l="58e-6")]),
+    ("Wire loads",
+     [cap(W, "CWNB", "nb", "vss", C="30f"), cap(W, "CWBB", "bb", "vss", C="5f"),
+      cap(W, "CWBR", "br", "vss", C="5f"), cap(W, "CWCS", "cs", "vss", C="20f"),
+      cap(W, "CWV1", "vb1", "vss", C="10f"), cap(W, "CWV2", "vb2", "vss", C="10f")]),
+]
+schematic(f"{OUT}/bias_mirror.sch",
+          [("nb", "iopin"), ("vb1", "iopin"), ("vb2", "iopin"), ("cs", "iopin"), ("vss", "iopin")], mirror,
+          "xschem/gen/bias_cells.py")
+symbol(f"{OUT}/bias_mirror.sym", "bias_mirror", [("nb", "inout")],
+       [("vb1", "inout"), ("vb2", "inout"), ("cs", "inout"), ("vss", "inout")])
+
+# bias_dac
+unit_w, unit_l = 24, "0.5e-6"
+bits = [("4", 16), ("3", 8), ("2", 4), ("1", 2), ("0", 1)]
+dac = [
+    ("Reference: ratio N = 8, PTAT dVbe/R2 plus CTAT Vbe/R1 forced by the OTA, about 11.5 uA a branch",
+     [mos(P, "MA", "6e-6", unit_l, 1, "a", "pg", "vdda", "vdda"),
+      mos(P, "MB", "6e-6", unit_l, 1, "b", "pg", "vdda", "vdda"),
+      npn("Q1", "a", "a", "vss")] +
+     [npn(f"Q2{k}", "e", "e", "vss") for k in "ABCDEFGH"] +
+     [res("R1A", "0.5e-6", "187e-6", "a", "vss"), res("R1B", "0.5e-6", "187e-6", "b", "vss"),
+      res("R2", "0.5e-6", "27.8e-6", "b", "e")]),
+    ("OTA with NMOS inputs, because a and b sit at a Vbe and leave no room for a PMOS pair. Its output is the DAC gate line, whose gate capacitance compensates the loop. Tail of about 40 uA from a resistor, so it cannot latch with the loop and the gate line settles within a cycle",
+     [mos(N, "MI1", "16e-6", "1e-6", 1, "d1", "b", "t", "vss"),
+      mos(N, "MI2", "16e-6", "1e-6", 1, "pg", "a", "t", "vss"),
+      mos(P, "ML1", "8e-6", "1e-6", 1, "d1", "d1", "vdda", "vdda"),
+      mos(P, "ML2", "8e-6", "1e-6", 1, "pg", "d1", "vdda", "vdda"),
+      mos(N, "MT", "8e-6", "2e-6", 1, "t", "vn", "vss", "vss"),
+      mos(N, "MN", "4e-6", "2e-6", 1, "vn", "vn", "vss", "vss"),
+      res("RT", "0.5e-6", "60e-6", "vdda", "vn")]),
+    ("Start-up: QS senses Q1 at its Vbe. When the loop is off, or parked with a and b near 0.3 V, MS2 lifts ns and MSU pulls the gate line down",
+     [mos(P, "MS2", "0.3e-6", "10e-6", 1, "ns", "vss", "vdda", "vdda"),
+      npn("QS", "ns", "a", "vss"),
+      mos(N, "MSU", "1e-6", "0.5e-6", 1, "pg", "ns", "vss", "vss")]),
+    ("Switch drive inverters",
+     sum([[mos(P, f"MIP{b}", "1e-6", "0.13e-6", 1, f"cb{b}", f"code{b}", "vdda", "vdda"),
+           mos(N, f"MIN{b}", "0.5e-6", "0.13e-6", 1, f"cb{b}", f"code{b}", "vss", "vss")] for b, _ in bits], []) +
+     [mos(P, "MIPH", "1e-6", "0.13e-6", 1, "hb", "half", "vdda", "vdda"),
+      mos(N, "MINH", "0.5e-6", "0.13e-6", 1, "hb", "half", "vss", "vss")]),
+    ("Current bits, one PMOS each of 24u/0.5u per unit (moderate inversion, 39 uA at slow_cold, saturated at 0.15 V). Each bit is steered to out or to the dump diode QD, which sits near the Vbe of out, so the gate line sees almost no kick. Switches are 10u/0.13u per unit, so every bit drops the same few mV",
+     [mos(P, "MBASE", f"{36 * unit_w}e-6", unit_l, 36 * 4, "xb", "pg", "vdda", "vdda"),
+      mos(P, "SBASE", "360e-6", "0.13e-6", 36, "out", "vss", "xb", "vdda")] +
+     sum([[mos(P, f"MU{b}", f"{k * unit_w}e-6", unit_l, k * 4, f"x{b}", "pg", "vdda", "vdda"),
+           mos(P, f"SON{b}", f"{k * 10}e-6", "0.13e-6", k, "out", f"cb{b}", f"x{b}", "vdda"),
+           mos(P, f"SOFF{b}", f"{k * 10}e-6", "0.13e-6", k, "dump", f"code{b}", f"x{b}", "vdda")]
+          for b, k in bits], []) +
+     [mos(P, "MUH", f"{unit_w // 2}e-6", unit_l, 2, "xh", "pg", "vdda", "vdda"),
+      mos(P, "SONH", "5e-6", "0.13e-6", 1, "out", "hb", "xh", "vdda"),
+      mos(P, "SOFFH", "5e-6", "0.13e-6", 1, "dump", "half", "xh", "vdda"),
+      npn("QD", "dump", "dump", "vss", 2)]),
+    ("Wire loads",
+     [cap(W, "CWPG", "pg", "vss", C="150f"), cap(W, "CWOUT", "out", "vss", C="80f"),
+      cap(W, "CWDUMP", "dump", "vss", C="50f"), cap(W, "CWA", "a", "vss", C="10f"),
+      cap(W, "CWB", "b", "vss", C="10f")]),
+]
+schematic(f"{OUT}/bias_dac.sch",
+          [("vdda", "iopin"), ("vss", "iopin"), ("out", "iopin"), ("code4", "ipin"), ("code3", "ipin"),
+           ("code2", "ipin"), ("code1", "ipin"), ("code0", "ipin"), ("half", "ipin")], dac,
+          "xschem/gen/bias_cells.py")
+symbol(f"{OUT}/bias_dac.sym", "bias_dac", [("vdda", "inout"), ("vss", "inout")],
+       [("out", "inout"), ("code4", "in"), ("code3", "in"), ("code2", "in"), ("code1", "in"),
+        ("code0", "in"), ("half", "in")])
