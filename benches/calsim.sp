@@ -10,51 +10,81 @@ Quolna calibration, power and 60 GHz gain, whole circuit with cal_sar in d_cosim
 vdda vdda 0 pwl(0 0 100n {vdd})
 vddd vddd 0 pwl(0 0 100n {vdd})
 
-* 50 MHz clock and reset, 50 ohm sources with 50 ps edges
+* 50 MHz clock and reset through 50 ohm, 50 ps edges
+* rst_n rises 1.005 us after vdda passes 90%, between clock edges
 vclk clk_src 0 pulse(0 {vdd} 10n 50p 50p 9.95n 20n)
 rclk clk_src clk 50
-vrst rst_src 0 pwl(0 0 1.09u 0 1.09005u {vdd})
+vrst rst_src 0 pwl(0 0 1.095u 0 1.09505u {vdd})
 rrst rst_src rst_n 50
 
-* device under test
 xdut rf_in rf_out vdda 0 iref code4 code3 code2 code1 code0 half cmp_clk dec quolna
 
-* calibration logic with standard-cell bridges
 xlogic clk rst_n dec code4 code3 code2 code1 code0 half cmp_clk cal_done vddd 0 cal_logic
 ccal_done cal_done 0 20f
 
-* bench reference, 2 mA from a PMOS mirror on a bench supply
+* bench reference, a PMOS mirror on a bench supply
 vbench vbench 0 {vdd}
 xiref vbench iref_meter iref_mirror
 viref iref_meter iref 0
 
-* replica read-out: cs is held at the decision voltage after the RF burst
+* replica read-out: after the burst a meter holds cs at the decision voltage
 vhold hold_src 0 {0.65*vdd}
-shold hold_src iref hold_on 0 swhold
-vhold_on hold_on 0 pwl(0 0 1.706u 0 1.7061u 1)
-.model swhold sw vt=0.5 vh=0.1 ron=0.01 roff=1e12
+shold hold_src iref hold_on 0 hold_switch
+vhold_on hold_on 0 pwl(0 0 1.655u 0 1.65501u 1)
+.model hold_switch sw vt=0.5 vh=0.1 ron=0.01 roff=1e12
 
-* 60 GHz burst of 3 ns through a 50 ohm source, matched load
-vrf rf_src 0 sin(0 2m 60g 1.700u 0 0)
+* 3 ns burst at 60 GHz, 2 mV open-circuit through 50 ohm, 180 whole periods
+brf rf_src 0 v = 2m*sin(2*pi*60e9*(time-1.65u))*(time > 1.65u)*(time < 1.653u)
 rrf rf_src rf_in 50
 rload rf_out 0 50
 
-.tran 20p 1.716u 0 100p
-.options method=gear maxord=2
+.tran 20p 1.68u 0 100p
 
 .control
 set num_threads=1
-save v(cal_done) v(rst_n) v(rf_out) v(rf_in) v(code4) v(code3) v(code2) v(code1) v(code0) v(half) i(vdda) i(viref) i(vhold) v(vdda)
+save v(clk) v(rst_n) v(cal_done) v(rf_src) v(rf_out) v(code4) v(code3) v(code2) v(code1) v(code0) v(half) v(vdda) i(vdda) i(viref) i(vhold)
 run
 
-* reset release to cal_done, in clock cycles
-meas tran t_rst when v(rst_n)={0.5*vdd} rise=1
-meas tran t_done when v(cal_done)={0.5*vdd} rise=1
-let cal_cycles = ceil((t_done - t_rst) / 20n)
+let vs = v(vdda)[length(v(vdda)) - 1]
+let vmid = vs / 2
+
+* reset release to cal_done, counted in clock edges
+meas tran t_rst when v(rst_n)=$&vmid rise=1
+meas tran t_done when v(cal_done)=$&vmid rise=1
+meas tran t_edge when v(clk)=$&vmid rise=56
+let cal_cycles = floor((t_done - t_edge) / 20n + 0.5) + 1
 echo "cal_cycles = $&cal_cycles"
 
-* final code
-meas tran c4 find v(code4) at=1.699u
-...
+* final code, read before the burst
+meas tran b4 find v(code4) at=1.645u
+meas tran b3 find v(code3) at=1.645u
+meas tran b2 find v(code2) at=1.645u
+meas tran b1 find v(code1) at=1.645u
+meas tran b0 find v(code0) at=1.645u
+meas tran bh find v(half) at=1.645u
+let code = 16*(b4 gt vmid) + 8*(b3 gt vmid) + 4*(b2 gt vmid) + 2*(b1 gt vmid) + (b0 gt vmid)
+let half_on = bh gt vmid
+echo "code = $&code"
+echo "half_on = $&half_on"
+
+* analog supply power after cal_done
+meas tran ivdda avg i(vdda) from=1.635u to=1.65u
+let power = -ivdda * vs * 1000
+echo "power_mw = $&power"
+
+* 60 GHz gain over the last nanosecond of the burst
+meas tran vout_rms rms v(rf_out) from=1.652u to=1.653u
+meas tran vsrc_rms rms v(rf_src) from=1.652u to=1.653u
+let gain = 20*log10(2*vout_rms/vsrc_rms)
+echo "gain_db = $&gain"
+
+* replica at the decision voltage against the reference
+meas tran iref_read avg i(viref) from=1.675u to=1.68u
+meas tran ihold_read avg i(vhold) from=1.675u to=1.68u
+let replica = iref_read - ihold_read
+let error = 100*abs(replica - iref_read)/iref_read
+let iref_ma = iref_read*1000
+echo "iref_ma = $&iref_ma"
+echo "cal_error_pct = $&error"
 .endc
 .end

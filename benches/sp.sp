@@ -77,8 +77,10 @@ foreach pass 1 2
   alter vhalf dc = $&vs
   option temp = $&tcorner
   op
-  let ir = -vhold#branch
-  let replica_ma = ir * 1000
+  let replica_ma = -vhold#branch * 1000
+  if $pass = 1
+    echo "replica_ma = $&replica_ma"
+  end
 
   * S-parameters
   alter vp1 z0 = 50
@@ -95,7 +97,6 @@ foreach pass 1 2
 
   if $pass = 1
     echo "code = $&code"
-    echo "replica_ma = $&replica_ma"
     echo "s21_db = $&s21_at60"
     echo "s11_max_db = $&s11_worst"
     echo "k_min = $&k_low"
