@@ -26,6 +26,8 @@ ccal_done cal_done 0 20f
 vbench vbench 0 {vdd}
 xiref vbench iref_meter iref_mirror
 viref iref_meter iref 0
+* the largest routing and decoupling capacitance that the iref pin may carry
+ciref iref 0 10p
 
 * replica read-out: after the burst a meter holds cs at the decision voltage
 vhold hold_src 0 {0.65*vdd}
