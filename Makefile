@@ -43,18 +43,19 @@ test: all
 	bash tests/rtl/run.sh
 
 # one corner, every bench
+# mismatch samples are left to make mc
 typical: all
-	for bench in $(BENCHES); do $(SIGNOFF) sim $(CONFIG) $$bench --corner typ || exit 1; done
+	for bench in $(BENCHES); do $(SIGNOFF) sim $(CONFIG) $$bench --corner typ --samples 0 || exit 1; done
 
 corners: all
 	for corner in $(CORNER_LIST); do for bench in $(BENCHES); do \
-	  $(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner || exit 1; done; done
+	  $(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner --samples 0 || exit 1; done; done
 
 mc: all
 	$(SIGNOFF) sim $(CONFIG) calsim --corner slow_cold --samples $(SEEDS)
 
 calsim: all
-	$(SIGNOFF) sim $(CONFIG) calsim --corner $(CORNER)
+	$(SIGNOFF) sim $(CONFIG) calsim --corner $(CORNER) --samples 0
 
 layout model flow datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1

@@ -7,7 +7,10 @@
 .subckt quolna rf_in rf_out vdda vss iref code4 code3 code2 code1 code0 half cmp_clk dec
 
 * input match, primary grounds rf_in
+* The port trim tunes the T1 primary with the base trim, so the over-coupled pair
+* brings the Q1 base down to 50 ohm.
 xt1 rf_in vss b1 vb1 vss xfmr_nonflipped
+xtrim_in rf_in vss cap_cmim w=3.34u l=3.34u m=1
 
 xcore b1 c1 b2 c2 nb vb1 vb2 iref vss lna_core
 
@@ -16,6 +19,7 @@ xt2 c1 vdda b2 vb2 vss xfmr_flipped
 
 * output match, secondary grounds rf_out
 xt3 c2 vdda rf_out vss vss xfmr_nonflipped
+xtrim_out rf_out vss cap_cmim w=3.35u l=3.35u m=1
 
 xdac vdda vss nb code4 code3 code2 code1 code0 half bias_dac
 

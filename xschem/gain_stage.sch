@@ -1,18 +1,19 @@
 v {xschem version=3.4.8RC file_version=1.3}
 G {}
 K {type=subcircuit
-format="@name @pinlist @symname nx=@nx base_w=@base_w base_l=@base_l collector_w=@collector_w collector_l=@collector_l damp_l=@damp_l"
-template="name=x1 nx=2 base_w=3.3u base_l=3.3u collector_w=4.2u collector_l=4.2u damp_l=1.85u"
+format="@name @pinlist @symname nx=@nx base_w=@base_w base_l=@base_l collector_w=@collector_w collector_l=@collector_l damp_l=@damp_l feedback_l=@feedback_l block_w=@block_w block_l=@block_l"
+template="name=x1 nx=4 base_w=1.21u base_l=1.21u collector_w=7.98u collector_l=7.98u damp_l=11.90u feedback_l=5.20u block_w=19.19u block_l=19.19u"
 }
 V {}
 S {}
 E {}
-T {One emitter group, grounded emitter, 1.0 mA per emitter set by the bias mirror} -420 -220 0 0 0.3 0.3 {}
+T {One emitter group, grounded emitter, biased at the current density of the bias mirror} -420 -220 0 0 0.3 0.3 {}
 T {Base trim: with the device and wire load it tunes the transformer secondary at b} -420 -190 0 0 0.25 0.25 {}
-T {Collector trim in series with rppd: tunes the next primary at c and lowers its Q, so K stays above 1 at fast_cold} -420 -165 0 0 0.25 0.25 {}
-T {Wire loads are estimates (5 fF a node) until the core is drawn} -420 -140 0 0 0.25 0.25 {}
+T {Collector trim in series with rppd: tunes the next primary at c and lowers its Q} -420 -165 0 0 0.25 0.25 {}
+T {Shunt feedback c to b through a MIM DC block: lowers the input resistance, flattens the gain over corners and keeps K above 1 at fast_cold} -420 -140 0 0 0.25 0.25 {}
+T {Wire loads are estimates (5 fF a node) until the core is drawn} -420 -115 0 0 0.25 0.25 {}
 C {ipin.sym} -400 -80 0 0 {name=p1 lab=b
-format="*+ nx=2 base_w=3.3u base_l=3.3u collector_w=4.2u collector_l=4.2u damp_l=1.85u
+format="*+ nx=4 base_w=1.21u base_l=1.21u collector_w=7.98u collector_l=7.98u damp_l=11.90u feedback_l=5.20u block_w=19.19u block_l=19.19u
 *.ipin @lab"}
 C {iopin.sym} -400 -50 0 0 {name=p2 lab=c}
 C {iopin.sym} -400 -20 0 0 {name=p3 lab=vss}
@@ -62,3 +63,21 @@ C=5f
 spiceprefix=X}
 C {lab_pin.sym} 300 -30 0 0 {name=l13 lab=c}
 C {lab_pin.sym} 300 30 0 0 {name=l14 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 0 -200 0 0 {name=C5
+model=cap_cmim
+w=\{block_w\}
+l=\{block_l\}
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 0 -230 0 0 {name=l15 lab=c}
+C {lab_pin.sym} 0 -170 0 0 {name=l16 lab=fbk}
+C {sg13g2_pr/rppd.sym} 0 -100 0 0 {name=R2
+w=1e-6
+l=\{feedback_l\}
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 0 -130 0 0 {name=l17 lab=fbk}
+C {lab_pin.sym} 0 -70 0 0 {name=l18 lab=b}

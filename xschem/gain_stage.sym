@@ -1,8 +1,8 @@
 v {xschem version=3.4.8RC file_version=1.3}
 G {}
 K {type=subcircuit
-format="@name @pinlist @symname nx=@nx base_w=@base_w base_l=@base_l collector_w=@collector_w collector_l=@collector_l damp_l=@damp_l"
-template="name=x1 nx=2 base_w=3.3u base_l=3.3u collector_w=4.2u collector_l=4.2u damp_l=1.85u"
+format="@name @pinlist @symname nx=@nx base_w=@base_w base_l=@base_l collector_w=@collector_w collector_l=@collector_l damp_l=@damp_l feedback_l=@feedback_l block_w=@block_w block_l=@block_l"
+template="name=x1 nx=4 base_w=1.21u base_l=1.21u collector_w=7.98u collector_l=7.98u damp_l=11.90u feedback_l=5.20u block_w=19.19u block_l=19.19u"
 }
 V {}
 S {}
