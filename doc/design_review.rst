@@ -50,3 +50,27 @@ Plan review
      - medium
      - The testbench prints a failing time when the current ends below 80% of its design value, and runs a fast and a slow ramp.
      - startup, and the planted fault that leaves out the start-up device.
+
+Second reading
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 8 36 24
+
+   * - Failing case
+     - Severity
+     - Result and fix
+     - Covered by
+   * - A part calibrated at 0 C keeps its code at 85 C. If the local reference drifted by 1.3 to 1 between the two, the stages would run at 0.77 D and lose about 2.3 dB.
+     - medium
+     - The case does not occur in this design: the PTAT plus CTAT reference moves the needed code by one step between 0 and 85 C, and S21 with the other end's code differs by less than 0.1 dB at every corner. The case is kept as two rows of the project's own.
+     - sp ``s21_frozen_db`` and ``k_frozen_min`` (rows s21_frozen and rollett_k_frozen) at every corner.
+   * - The DAC range does not cover the code that a -3 sigma Qb to Qr area ratio needs.
+     - medium
+     - Confirmed at typ, slow_cold and fast_cold. At slow_cold, where the mismatch row is judged, code 0 ends 0.45% high, inside the error budget, but at typ and fast_cold it ends 12% and 29% high. Not fixed yet: the suggested four instances for Qb and Qr change the reference current and the power budget, and are left to the corner and mismatch work. Listed in signoff/pending.
+     - The DAC range table in the design notes; calsim over 20 samples at slow_cold.
+   * - Capacitance on the iref pin slows cs after a rejected trial, so a trial slightly below the reference can be dropped.
+     - medium
+     - The port table now allows at most 10 pF on iref, and calsim loads the pin with 10 pF. Four cycles a bit are enough: over 20 samples at slow_cold the error stays at or below 1.25%.
+     - calsim ``cal_error_pct`` over 20 samples at slow_cold.
