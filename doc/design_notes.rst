@@ -24,31 +24,122 @@ From ``signoff sim ... sp --corner C``, schematic, at the code that the bench's 
      - largest abs(delta)
      - NF at 60 GHz (dB)
    * - typ
-     - SP_TYP
+     - 9
+     - 17.12
+     - -10.54
+     - 1.74
+     - 0.60
+     - 5.44
    * - slow_cold
-     - SP_SC
+     - 14
+     - 15.62
+     - -10.18
+     - 1.44
+     - 0.65
+     - 5.46
    * - slow_hot
-     - SP_SH
+     - 15
+     - 11.15
+     - -12.46
+     - 4.28
+     - 0.42
+     - 7.26
    * - fast_cold
-     - SP_FC
+     - 3
+     - 21.55
+     - -9.01
+     - 1.07
+     - 0.72
+     - 4.42
 
-The same bench repeats its search at the other end of the temperature range and measures at the corner with that code, as a part calibrated cold and used hot would run. FROZEN_TEXT
+The same bench repeats its search at the other end of the temperature range and measures at the corner with that code, as a part calibrated cold and used hot would run. With the code found at 85 C (at 0 C for slow_hot) the code moves by one step and S21 by less than 0.1 dB: 17.05 dB at typ, 15.67 dB at slow_cold, 11.10 dB at slow_hot and 21.47 dB at fast_cold, with K of 1.74, 1.44, 4.27 and 1.07. These are the rows s21_frozen and rollett_k_frozen.
 
 Noise figure at slow_hot
 ------------------------
 
-NF_TEXT
+The noise figure at 60 GHz is 7.26 dB at slow_hot against at most 7 dB, and it stands in signoff/pending with that figure. At the other corners it is 4.4 to 5.5 dB. At slow_hot the device's minimum noise figure is about 2.8 dB at 1.0 mA per emitter (3.1 dB at 1.5 mA), the input transformer at 358 K adds about 2.4 dB, and stage 1 gives only about 6 dB of gain at 60 GHz there, so stage 2 adds about 0.6 dB. The optimum source impedance of Q1 has an inductive part that the T1 secondary cannot supply against Q1's own capacitance with the smallest base trim. The attempts, each with the chain tuned again at all four corners and measured in ngspice on the schematic netlist (a bench bias stand-in held each stage at its design current):
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - change
+     - NF at slow_hot (dB)
+     - what else it gave
+   * - 1
+     - Q1 at two emitters, trims only
+     - 8.56
+     - S21 8.97 dB at slow_hot, S11 about -5 dB at every corner, K 0.48 at fast_cold
+   * - 2
+     - Q1 at four emitters, trims only
+     - 7.37
+     - S11 -17 dB, but K -2.1 at fast_cold
+   * - 3
+     - Q1 at four emitters, Q2 at three, shunt feedback in both stages, trims at rf_in and rf_out (the committed design)
+     - 7.29 (7.26 in sp)
+     - every other row met at every corner
+   * - 4
+     - as 3 with 1.5 mA per emitter
+     - 7.29
+     - S21 12.3 dB at slow_hot, about 20 mW at typ
+   * - 5
+     - Q1 at six to eight emitters, Q2 at three
+     - 7.31 (six emitters)
+     - the c1 resonance falls to about 38 GHz, S21 10.9 dB at slow_hot
+   * - 6
+     - Q1 at six emitters, a series base rppd bypassed by a MIM in both stages, stage-1 feedback lightened
+     - 7.22
+     - S21 10.80 dB at slow_hot, K 1.16 at fast_cold
+
+Attempt 6 was not taken: it gains 0.04 dB of noise figure for 0.35 dB of gain at slow_hot, where the whole-circuit gain has only about 0.5 dB of margin, and 2 mA of supply current. Dropping the stage-1 feedback alone brought the noise figure to about 6.8 dB in a model of the chain, but K fell below 1 from 29 to 42 GHz. What is left is a capacitance limit: more emitters in Q1 match the noise better but pull the interstage resonance further below the band. The kit has no inductor model to tune the Q1 base with.
 
 Calibration
 -----------
 
-From ``signoff sim ... calsim --corner C``, schematic, with 10 pF on the iref pin and the reference from the bench PMOS mirror:
+From the CI run of ``signoff run signoff/quolna.toml``, schematic, with 10 pF on the iref pin and the reference from the bench PMOS mirror:
 
-CAL_TABLE
+.. list-table::
+   :header-rows: 1
 
-Over 20 mismatch samples at slow_cold the replica error lies between MC_LOW% and MC_HIGH% and the final code between MC_CODES (``signoff sim signoff/quolna.toml calsim --corner slow_cold --samples 20 -j 6``, 4 min 7 s on six cores).
+   * - corner
+     - final code
+     - cycles
+     - power (mW)
+     - whole-circuit gain at 60 GHz (dB)
+     - replica error (%)
+     - bench reference (mA)
+   * - typ
+     - 9
+     - 27
+     - 13.06
+     - 17.02
+     - 0.83
+     - 2.001
+   * - slow_cold
+     - 14
+     - 27
+     - 11.20
+     - 15.52
+     - 0.76
+     - 1.982
+   * - slow_hot
+     - 14
+     - 27
+     - 10.91
+     - 11.00
+     - 0.64
+     - 1.979
+   * - fast_cold
+     - 3
+     - 27
+     - 15.27
+     - 21.45
+     - 0.59
+     - 2.017
 
-One calsim run at typ takes CAL_SECONDS s of wall time and CAL_POINTS time points (one ngspice thread, with other runs on the machine). The calibration runs at a 100 ps maximum step, and the step falls below a picosecond only inside the 3 ns burst. The transient gain is about 0.5 dB below the S21 that sp gives at the same corner, partly because the bench reference (1.94 to 1.98 mA) leaves a lower code than the 2.0 mA that sp uses, and partly from the integration of a 60 GHz tone at the steps that the time-step control chooses.
+Over the 20 mismatch samples at slow_cold of the same run the replica error lies between 0.015% and 1.32% and the final code between 5 and 24.
+
+One calsim run at typ takes 79 s of wall time and 52,411 time points on one ngspice thread (``signoff sim signoff/quolna.toml calsim --corner typ --samples 0``, nothing else running). The whole spec check of CI, 36 runs on eight cores, took 239 s. The calibration runs at a 100 ps maximum step. The burst comes last, from a repeated piecewise-linear period whose corners are breakpoints, so the step is about 0.5 ps there and nowhere else. The transient gain is then 0.1 dB below the S21 of sp at typ. At slow_hot it is 0.15 dB below, because the bench reference of 1.98 mA leaves the code one step below the one that sp finds with its 2.0 mA.
 
 Start-up and the MSB step
 -------------------------
@@ -142,8 +233,8 @@ Unit current spread
 MSB step settling in 68 ns
    At slow_cold the DAC output moved about 20 mV on the MSB step, which coupled into the gate line and was undone slowly by the OTA. A tail of about 40 uA and a four times wider input pair brought the settling to 15 ns. The bits are steered to a dump device that sits near the output voltage, rather than switched at their gates, so the gate line barely moves.
 
-Half-unit and cycle count
-   No failure was met here: the cal_sar testbench (tests/rtl) checks the half-unit sequence and 27 cycles over 332 cases for each of two parameter sets.
+Transient gain 0.5 dB low
+   The first calsim let the time-step control integrate the 60 GHz burst with Gear steps of its own choosing, and the gain came out 0.5 dB below the S21 of sp at the same code. The burst now comes from a piecewise-linear period of 34 pieces, repeated, whose corners hold the step near 0.5 ps. The replica read-out moved ahead of the burst, so the sub-picosecond steps end with the run.
 
 Testbench traps
    ngspice takes ``>`` in a control-block expression as an output redirect, so calsim's code arithmetic uses ``gt``. ngspice 45 adds tnom to a resistor's instance temperature in its noise, so the 290 K source resistor is written with temp=-10.15 and sp checks its noise temperature before it prints nf_db. A port source of ``.sp`` makes no noise, so sp turns it into a short and uses the resistor for ``.noise``.

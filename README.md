@@ -20,21 +20,21 @@ Quolna is a 60 GHz low-noise amplifier hard macro for the receive path of a 60 G
 
 ## Results at typical
 
-Typical is tt, 1.20 V, 27 C. Every figure below is from the schematic (xschem netlists with estimated wire loads), because the core is not drawn yet. The runs are the ones CI made with `signoff run signoff/quolna.toml`; the per-corner figures and the unmet rows are in doc/design_notes.rst and signoff/pending.
+Typical is tt, 1.20 V, 27 C. Every figure below is from the schematic (xschem netlists with estimated wire loads), because the core is not drawn yet. The figures are those of the CI run of `signoff run signoff/quolna.toml` on this tree. The per-corner figures are in doc/design_notes.rst. The noise figure misses its limit at slow_hot (7.26 dB against 7 dB), and that row, with every part not built yet, stands in signoff/pending.
 
 | figure | value | specification | run |
 |---|---|---|---|
-| S21 at 60 GHz | RESULT_S21 dB | at least 10 dB | sp |
-| noise figure at 60 GHz | RESULT_NF dB | at most 7 dB | sp |
-| largest S11, 57 to 64 GHz | RESULT_S11 dB | at most -7 dB | sp |
-| smallest Rollett K, 1 to 120 GHz | RESULT_K | above 1 | sp |
-| largest abs(delta), 1 to 120 GHz | RESULT_DELTA | below 1 | sp |
-| gain of the whole circuit after calibration | RESULT_GAIN dB | at least 10 dB | calsim |
-| cycles from reset release to cal_done | RESULT_CYCLES | at most 40 | calsim |
-| analog supply power after calibration | RESULT_POWER mW | at most 22 mW | calsim |
-| replica current error after calibration | RESULT_ERROR % | at most 5% (20 samples, slow_cold) | calsim |
-| reference start-up | RESULT_STARTUP ns | at most 1000 ns | startup |
-| overshoot on the MSB trial step | RESULT_OVERSHOOT % | at most 10% | bias_step |
+| S21 at 60 GHz | 17.12 dB | at least 10 dB | sp |
+| noise figure at 60 GHz | 5.44 dB | at most 7 dB | sp |
+| largest S11, 57 to 64 GHz | -10.54 dB | at most -7 dB | sp |
+| smallest Rollett K, 1 to 120 GHz | 1.74 | above 1 | sp |
+| largest abs(delta), 1 to 120 GHz | 0.60 | below 1 | sp |
+| gain of the whole circuit after calibration | 17.02 dB | at least 10 dB | calsim |
+| cycles from reset release to cal_done | 27 | at most 40 | calsim |
+| analog supply power after calibration | 13.06 mW | at most 22 mW | calsim |
+| replica current error after calibration | 0.83% (1.32% worst of 20 samples at slow_cold) | at most 5% in 20 samples at slow_cold | calsim |
+| reference start-up | 80 ns | at most 1000 ns | startup |
+| overshoot on the MSB trial step | 1.02 % | at most 10% | bias_step |
 
 ## Ports
 
