@@ -62,7 +62,7 @@ let vmid = vs / 2
 * reset release to cal_done, counted in clock edges
 meas tran t_rst when v(rst_n)=$&vmid rise=1
 meas tran t_done when v(cal_done)=$&vmid rise=1
-meas tran t_edge when v(clk)=$&vmid rise=56
+meas tran t_edge when v(clk)=$&vmid rise=1 td=$&t_rst
 let cal_cycles = floor((t_done - t_edge) / 20n + 0.5) + 1
 echo "cal_cycles = $&cal_cycles"
 
