@@ -3,7 +3,6 @@ Quolna S-parameters and noise figure at the calibrated bias
 .include ../spice/quolna.spice
 
 .param vdd=1.2
-.param iref_design=2m
 
 vdda vdda 0 {vdd}
 
