@@ -9,6 +9,7 @@ import warnings
 
 import numpy as np
 import skrf
+from skrf.frequency import InvalidFrequencyWarning
 
 
 class InsertionLossError(ValueError):
@@ -21,11 +22,17 @@ def read_two_port(path):
         raise InsertionLossError(f"{path}: no such file")
 
     try:
-        with warnings.catch_warnings():
-            warnings.simplefilter("ignore")
+        with warnings.catch_warnings(record=True) as caught:
+            warnings.simplefilter("always")
             network = skrf.Network(str(path))
     except Exception as error:
         raise InsertionLossError(f"{path}: not a readable Touchstone file ({error})") from error
+
+    # scikit-rf keeps only the first point of a frequency column that does not
+    # increase, and says so by a warning alone
+    if any(issubclass(w.category, InvalidFrequencyWarning) for w in caught) \
+            or np.any(np.diff(network.f) <= 0):
+        raise InsertionLossError(f"{path}: the frequency column does not increase")
 
     if network.nports != 2:
         raise InsertionLossError(f"{path}: {network.nports}-port data, a two-port is needed")

@@ -70,6 +70,8 @@ def test_narrow_band_excludes_worst_point():
     ("il_missing_port.s2p", "Touchstone"),
     ("il_garbled.s2p", "Touchstone"),
     ("il_no_such_file.s2p", "no such file"),
+    ("il_decreasing.s2p", "does not increase"),
+    ("il_repeated.s2p", "does not increase"),
 ])
 def test_bad_input_fails(case, message):
     with pytest.raises(InsertionLossError, match=message):
