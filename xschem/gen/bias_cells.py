@@ -41,7 +41,8 @@ symbol(f"{OUT}/bias_mirror.sym", "bias_mirror", [("nb", "inout")],
        [("vb1", "inout"), ("vb2", "inout"), ("cs", "inout"), ("vss", "inout")])
 
 # bias_dac
-unit_w, unit_l = 24, "0.5e-6"
+unit_w, unit_l = 36, "0.5e-6"
+base_units = 15
 bits = [("4", 16), ("3", 8), ("2", 4), ("1", 2), ("0", 1)]
 dac = [
     ("Reference: ratio N = 8, PTAT dVbe/R2 plus CTAT Vbe/R1 forced by the OTA, about 11.5 uA a branch",
@@ -68,16 +69,16 @@ dac = [
            mos(N, f"MIN{b}", "0.5e-6", "0.13e-6", 1, f"cb{b}", f"code{b}", "vss", "vss")] for b, _ in bits], []) +
      [mos(P, "MIPH", "1e-6", "0.13e-6", 1, "hb", "half", "vdda", "vdda"),
       mos(N, "MINH", "0.5e-6", "0.13e-6", 1, "hb", "half", "vss", "vss")]),
-    ("Current bits, one PMOS each of 24u/0.5u per unit (moderate inversion, 39 uA at slow_cold, saturated at 0.15 V). Each bit is steered to out or to the dump diode QD, which sits near the Vbe of out, so the gate line sees almost no kick. Switches are 10u/0.13u per unit, so every bit drops the same few mV",
-     [mos(P, "MBASE", f"{36 * unit_w}e-6", unit_l, 36 * 4, "xb", "pg", "vdda", "vdda"),
-      mos(P, "SBASE", "360e-6", "0.13e-6", 36, "out", "vss", "xb", "vdda")] +
-     sum([[mos(P, f"MU{b}", f"{k * unit_w}e-6", unit_l, k * 4, f"x{b}", "pg", "vdda", "vdda"),
-           mos(P, f"SON{b}", f"{k * 10}e-6", "0.13e-6", k, "out", f"cb{b}", f"x{b}", "vdda"),
-           mos(P, f"SOFF{b}", f"{k * 10}e-6", "0.13e-6", k, "dump", f"code{b}", f"x{b}", "vdda")]
+    ("Current bits, one PMOS of 36u/0.5u per unit (moderate inversion, 58 uA at slow_cold, saturated at 0.15 V). The 15 always-on units and the 31 of the bits span 1 to 3.07, which holds the code that the replica needs at every corner with a Qb to Qr area ratio of 1 +- 3 sigma. Each bit is steered to out or to the dump diode QD, which sits near the Vbe of out, so the gate line sees almost no kick. Switches are 15u/0.13u per unit, so every bit drops the same few mV",
+     [mos(P, "MBASE", f"{base_units * unit_w}e-6", unit_l, base_units * 6, "xb", "pg", "vdda", "vdda"),
+      mos(P, "SBASE", f"{base_units * 15}e-6", "0.13e-6", base_units * 2, "out", "vss", "xb", "vdda")] +
+     sum([[mos(P, f"MU{b}", f"{k * unit_w}e-6", unit_l, k * 6, f"x{b}", "pg", "vdda", "vdda"),
+           mos(P, f"SON{b}", f"{k * 15}e-6", "0.13e-6", k * 2, "out", f"cb{b}", f"x{b}", "vdda"),
+           mos(P, f"SOFF{b}", f"{k * 15}e-6", "0.13e-6", k * 2, "dump", f"code{b}", f"x{b}", "vdda")]
           for b, k in bits], []) +
-     [mos(P, "MUH", f"{unit_w // 2}e-6", unit_l, 2, "xh", "pg", "vdda", "vdda"),
-      mos(P, "SONH", "5e-6", "0.13e-6", 1, "out", "hb", "xh", "vdda"),
-      mos(P, "SOFFH", "5e-6", "0.13e-6", 1, "dump", "half", "xh", "vdda"),
+     [mos(P, "MUH", f"{unit_w // 2}e-6", unit_l, 3, "xh", "pg", "vdda", "vdda"),
+      mos(P, "SONH", "7.5e-6", "0.13e-6", 1, "out", "hb", "xh", "vdda"),
+      mos(P, "SOFFH", "7.5e-6", "0.13e-6", 1, "dump", "half", "xh", "vdda"),
       npn("QD", "dump", "dump", "vss", 2)]),
     ("Wire loads",
      [cap(W, "CWPG", "pg", "vss", C="150f"), cap(W, "CWOUT", "out", "vss", C="80f"),
