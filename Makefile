@@ -5,7 +5,7 @@ export PDK := ihp-sg13g2
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/quolna.toml
-BENCHES := sp calsim startup bias_step
+BENCHES := sp calsim startup bias_step dac_range
 
 CELLS := gain_stage bias_mirror bias_dac strongarm
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
@@ -14,6 +14,7 @@ COSIM := build/rtl/cal_sar_cosim.vvp
 
 CORNER ?= typ
 SEEDS ?= 20
+JOBS ?= 1
 ifeq ($(CORNER),slow)
 CORNER_LIST := slow_cold slow_hot
 else
@@ -51,8 +52,13 @@ corners: all
 	for corner in $(CORNER_LIST); do for bench in $(BENCHES); do \
 	  $(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner --samples 0 || exit 1; done; done
 
+# mismatch at slow_cold unless CORNER is given, as the cal_error row is
+MC_CORNER := $(if $(filter command line environment,$(origin CORNER)),$(CORNER_LIST),slow_cold)
+
 mc: all
-	$(SIGNOFF) sim $(CONFIG) calsim --corner slow_cold --samples $(SEEDS)
+	for corner in $(MC_CORNER); do \
+	  $(SIGNOFF) sim $(CONFIG) calsim --corner $$corner --samples $(SEEDS) -j $(JOBS) \
+	    --out build/signoff/mc_$$corner || exit 1; done
 
 calsim: all
 	$(SIGNOFF) sim $(CONFIG) calsim --corner $(CORNER) --samples 0

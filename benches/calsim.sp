@@ -19,8 +19,9 @@ rrst rst_src rst_n 50
 
 xdut rf_in rf_out vdda 0 iref code4 code3 code2 code1 code0 half cmp_clk dec quolna
 
-xlogic clk rst_n dec code4 code3 code2 code1 code0 half cmp_clk cal_done vddd 0 cal_logic
+xlogic clk rst_n dec code4 code3 code2 code1 code0 half cmp_clk cal_done range_end vddd 0 cal_logic
 ccal_done cal_done 0 20f
+crange_end range_end 0 20f
 
 * bench reference, a PMOS mirror on a bench supply
 vbench vbench 0 {vdd}
@@ -53,7 +54,7 @@ rload rf_out 0 50
 
 .control
 set num_threads=1
-save v(clk) v(rst_n) v(cal_done) v(rf_src) v(rf_out) v(code4) v(code3) v(code2) v(code1) v(code0) v(half) v(vdda) i(vdda) i(viref) i(vhold)
+save v(clk) v(rst_n) v(cal_done) v(range_end) v(rf_src) v(rf_out) v(code4) v(code3) v(code2) v(code1) v(code0) v(half) v(vdda) i(vdda) i(viref) i(vhold)
 run
 
 let vs = v(vdda)[length(v(vdda)) - 1]
@@ -77,6 +78,11 @@ let code = 16*(b4 gt vmid) + 8*(b3 gt vmid) + 4*(b2 gt vmid) + 2*(b1 gt vmid) + 
 let half_on = bh gt vmid
 echo "code = $&code"
 echo "half_on = $&half_on"
+
+* a code at either end of the range may not have reached the reference
+meas tran end_level find v(range_end) at=1.64u
+let range_end = end_level gt vmid
+echo "range_end = $&range_end"
 
 * analog supply power after cal_done
 meas tran ivdda avg i(vdda) from=1.64u to=1.66u

@@ -5,7 +5,9 @@
 // then try each bit from the MSB, holding it for CYCLES_PER_BIT cycles and
 // keeping it when the comparator says the replica is still below the reference.
 // After the last decision the half unit is switched on, and one cycle later
-// cal_done rises and the comparator clock stops.
+// cal_done rises and the comparator clock stops. range_end rises with the half
+// unit when every trial was rejected or every trial kept (code 0 or 31), because
+// the reference may then lie beyond that end of the DAC range.
 module cal_sar #(
     parameter int CYCLES_PER_BIT = 4,
     parameter int HOLD_OFF_CYCLES = 4
@@ -16,7 +18,8 @@ module cal_sar #(
     output logic [4:0] code,
     output logic       half,
     output logic       cmp_clk,
-    output logic       cal_done
+    output logic       cal_done,
+    output logic       range_end
 );
 
     localparam int TIMER_WIDTH = $clog2(
@@ -51,12 +54,13 @@ module cal_sar #(
 
     always_ff @(posedge clk or negedge rst_sync_n) begin
         if (!rst_sync_n) begin
-            state    <= HOLD_OFF;
-            timer    <= '0;
-            trial    <= 5'b10000;
-            code     <= 5'b00000;
-            half     <= 1'b0;
-            cal_done <= 1'b0;
+            state     <= HOLD_OFF;
+            timer     <= '0;
+            trial     <= 5'b10000;
+            code      <= 5'b00000;
+            half      <= 1'b0;
+            cal_done  <= 1'b0;
+            range_end <= 1'b0;
         end else begin
             case (state)
                 HOLD_OFF: begin
@@ -73,9 +77,10 @@ module cal_sar #(
                     if (timer == TIMER_WIDTH'(CYCLES_PER_BIT - 1)) begin
                         timer <= '0;
                         if (trial[0]) begin
-                            code  <= kept;
-                            half  <= 1'b1;
-                            state <= FINISH;
+                            code      <= kept;
+                            half      <= 1'b1;
+                            range_end <= (kept == 5'b00000) || (kept == 5'b11111);
+                            state     <= FINISH;
                         end else begin
                             code  <= kept | (trial >> 1);
                             trial <= trial >> 1;

@@ -3,17 +3,18 @@
 // d_cosim takes one input and one output vector, most significant bit first
 module cal_sar_cosim (
     input  wire [2:0] inputs,
-    output wire [7:0] outputs
+    output wire [8:0] outputs
 );
 
     cal_sar calibration (
-        .clk     (inputs[2]),
-        .rst_n   (inputs[1]),
-        .dec     (inputs[0]),
-        .code    (outputs[7:3]),
-        .half    (outputs[2]),
-        .cmp_clk (outputs[1]),
-        .cal_done(outputs[0])
+        .clk      (inputs[2]),
+        .rst_n    (inputs[1]),
+        .dec      (inputs[0]),
+        .code     (outputs[8:4]),
+        .half     (outputs[3]),
+        .cmp_clk  (outputs[2]),
+        .cal_done (outputs[1]),
+        .range_end(outputs[0])
     );
 
 endmodule

@@ -21,36 +21,40 @@ module cal_sar_tb;
     logic       half;
     logic       cmp_clk;
     logic       cal_done;
+    logic       range_end;
 
     cal_sar #(
         .CYCLES_PER_BIT (CYCLES_PER_BIT),
         .HOLD_OFF_CYCLES(HOLD_OFF_CYCLES)
     ) dut (
-        .clk     (clk),
-        .rst_n   (rst_n),
-        .dec     (dec),
-        .code    (code),
-        .half    (half),
-        .cmp_clk (cmp_clk),
-        .cal_done(cal_done)
+        .clk      (clk),
+        .rst_n    (rst_n),
+        .dec      (dec),
+        .code     (code),
+        .half     (half),
+        .cmp_clk  (cmp_clk),
+        .cal_done (cal_done),
+        .range_end(range_end)
     );
 
     always #(PERIOD / 2) clk = ~clk;
 
     // behavioural comparator
     // The reference sits half an LSB above a whole code, so there are no ties.
+    // A target outside 0 to 31 puts it beyond an end of the range.
     int         reference_half_units = 0;
     logic [4:0] settled_code = 5'b00000;
 
     always @(code) settled_code <= #(SETTLE) code;
 
-    always @(posedge cmp_clk) dec <= (2 * settled_code < reference_half_units);
+    always @(posedge cmp_clk) dec <= (2 * int'(settled_code) < reference_half_units);
 
     // monitors
     int   errors = 0;
     int   edges_since_release = 0;
     int   half_edge = -1;
     int   done_edge = -1;
+    int   range_end_early = 0;
     int   strobes = 0;
     int   strobes_after_done = 0;
     bit   counting = 1'b0;
@@ -63,6 +67,7 @@ module cal_sar_tb;
             #1;
             if (half && half_edge < 0) half_edge = edges_since_release;
             if (cal_done && done_edge < 0) done_edge = edges_since_release;
+            if (range_end && !half) range_end_early++;
         end
     end
 
@@ -83,9 +88,9 @@ module cal_sar_tb;
         end
     end
 
-    always @(clk or code or half or cmp_clk or cal_done) begin
-        if (checking_unknown && ^{code, half, cmp_clk, cal_done} === 1'bx) begin
-            $display("  unknown output %b %b %b %b at %0t", code, half, cmp_clk, cal_done, $time);
+    always @(clk or code or half or cmp_clk or cal_done or range_end) begin
+        if (checking_unknown && ^{code, half, cmp_clk, cal_done, range_end} === 1'bx) begin
+            $display("  unknown output %b %b %b %b %b at %0t", code, half, cmp_clk, cal_done, range_end, $time);
             errors++;
         end
     end
@@ -93,9 +98,13 @@ module cal_sar_tb;
     // one calibration from a release at a random clock phase
     task automatic run_case(input int target, input int abort_cycle, output bit ok);
         int  errors_before;
+        int  expected_code;
+        bit  expected_end;
         real phase;
 
         errors_before = errors;
+        expected_code = target < 0 ? 0 : (target > 31 ? 31 : target);
+        expected_end = (expected_code == 0) || (expected_code == 31);
         reference_half_units = 2 * target + 1;
 
         rst_n = 1'b0;
@@ -112,8 +121,10 @@ module cal_sar_tb;
             #(phase);
             rst_n = 1'b0;
             #(PERIOD * (1 + $urandom % 3));
-            if (code !== 5'b00000 || half !== 1'b0 || cal_done !== 1'b0 || cmp_clk !== 1'b0) begin
-                $display("  outputs not cleared by reset: %b %b %b %b", code, half, cal_done, cmp_clk);
+            if (code !== 5'b00000 || half !== 1'b0 || cal_done !== 1'b0 || cmp_clk !== 1'b0
+                || range_end !== 1'b0) begin
+                $display("  outputs not cleared by reset: %b %b %b %b %b",
+                         code, half, cal_done, cmp_clk, range_end);
                 errors++;
             end
             @(posedge clk);
@@ -125,6 +136,7 @@ module cal_sar_tb;
         done_edge = -1;
         strobes = 0;
         strobes_after_done = 0;
+        range_end_early = 0;
         rst_n = 1'b1;
         counting = 1'b1;
 
@@ -140,8 +152,16 @@ module cal_sar_tb;
             $display("  half rose after %0d cycles, expected %0d", half_edge, EXPECTED_CYCLES - 1);
             errors++;
         end
-        if (code !== target[4:0]) begin
-            $display("  final code %0d, expected %0d", code, target);
+        if (code !== expected_code[4:0]) begin
+            $display("  final code %0d, expected %0d", code, expected_code);
+            errors++;
+        end
+        if (range_end !== expected_end) begin
+            $display("  range_end %b at code %0d, expected %b", range_end, code, expected_end);
+            errors++;
+        end
+        if (range_end_early != 0) begin
+            $display("  range_end rose before the half unit");
             errors++;
         end
         if (strobes != 5 * CYCLES_PER_BIT || strobes_after_done != 0) begin
@@ -166,8 +186,8 @@ module cal_sar_tb;
         void'($urandom(seed_state));
         #2;
 
-        // every code once
-        for (int index = 0; index < 32; index++) begin
+        // every code once, and references beyond either end
+        for (int index = -3; index < 35; index++) begin
             run_case(index, 0, ok);
             if (ok) passed++;
             else begin
@@ -178,7 +198,7 @@ module cal_sar_tb;
 
         // random references, every third one reset during its search
         for (int index = 0; index < RANDOM_CASES; index++) begin
-            target = $urandom % 32;
+            target = int'($urandom % 36) - 2;
             abort_cycle = (index % 3 == 0) ? 3 + $urandom % (EXPECTED_CYCLES - 4) : 0;
             run_case(target, abort_cycle, ok);
             if (ok) passed++;

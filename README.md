@@ -57,7 +57,7 @@ Two commands do all the set-up and the main job:
     make typical    # netlists, RTL, then every bench at the typical corner
     make test       # the insertion-loss and cal_sar tests
 
-Other targets are `make corners CORNER=slow_cold` (or `CORNER=slow` for both slow corners), `make mc SEEDS=20` and `make calsim CORNER=typ`. The targets `layout`, `model`, `flow` and `datasheet` are not built yet and say so.
+Other targets are `make corners CORNER=slow_cold` (or `CORNER=slow` for both slow corners), `make mc SEEDS=20 CORNER=typ JOBS=3` (mismatch samples of calsim, at slow_cold when no CORNER is given) and `make calsim CORNER=typ`. The targets `layout`, `model`, `flow` and `datasheet` are not built yet and say so.
 
 The project needs these tools on the machine: the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with d_cosim and Icarus Verilog's ivlng bridge, xschem, Icarus Verilog, Python 3 with the packages in requirements.txt, and `signoff`, the sign-off command. `signoff run signoff/quolna.toml` judges every row of the specification, and only a last line of SIGNOFF PASS is signed off. While rows stand in signoff/pending it ends SIGNOFF OPEN.
 
