@@ -52,6 +52,14 @@ the model files by hand. The table below is from that ngspice run.
      - k
      - minimum insertion loss (dB)
    * - flipped
+     - 0 C
+     - 206.0
+     - 204.1
+     - 8.23
+     - 8.64
+     - 0.560
+     - -1.823
+   * - flipped
      - 27 C
      - 206.0
      - 204.0
@@ -61,12 +69,20 @@ the model files by hand. The table below is from that ngspice run.
      - -1.920
    * - flipped
      - 85 C
-     - 205.8
-     - 203.7
-     - 6.37
-     - 6.72
-     - 0.561
-     - -2.334
+     - 205.9
+     - 203.9
+     - 7.02
+     - 7.39
+     - 0.560
+     - -2.128
+   * - non-flipped
+     - 0 C
+     - 177.1
+     - 182.1
+     - 6.02
+     - 6.02
+     - 0.909
+     - -1.574
    * - non-flipped
      - 27 C
      - 177.0
@@ -77,12 +93,12 @@ the model files by hand. The table below is from that ngspice run.
      - -1.660
    * - non-flipped
      - 85 C
-     - 176.6
-     - 181.5
-     - 4.63
-     - 4.63
-     - 0.914
-     - -2.028
+     - 176.8
+     - 181.8
+     - 5.11
+     - 5.11
+     - 0.912
+     - -1.845
 
 .. list-table:: Element values
    :header-rows: 1
@@ -125,12 +141,20 @@ winding is not covered by the other.
 Temperature
 -----------
 
-The winding resistors use a model with tc1 = 0.004 and tnom = 27, which is aluminium's
-coefficient. At 85 C the resistance is 23% higher, so Q falls by the same factor and the
-insertion loss grows by about 0.4 dB a transformer, as the table shows. Only the 27 C figures are
-targets. Skin effect is not modelled, so the resistance is the 60 GHz value at every frequency,
-and Q below about 40 GHz is lower than measured. This errs on the lossy side for gain and noise
-away from the band, and helps low-frequency stability.
+Aluminium's resistivity rho rises by about 0.4% per K. At 60 GHz the skin depth,
+delta = sqrt(rho / (pi f mu0)), is about 0.35 um, far below the 2 um and 3 um of TopMetal1 and
+TopMetal2, so the current flows in a skin of depth delta and a winding's resistance goes as
+rho / delta, which is proportional to sqrt(rho). Its temperature coefficient is then half that of
+rho::
+
+    R(T) / R(27 C) = sqrt(1 + 0.004 (T - 27)) = 1 + 0.002 (T - 27) - ...
+
+The winding resistors use a model with tc1 = 0.002 and tnom = 27. The quadratic term is left out
+because it changes R by less than 0.6% at 85 C. At 85 C the resistance is 11.6% higher, so Q falls
+by about 10% and the insertion loss grows by about 0.2 dB a transformer, as the table shows. Only
+the 27 C figures are targets. Skin effect is not otherwise modelled, so the resistance is the
+60 GHz value at every frequency, and Q below about 40 GHz is lower than measured. This errs on the
+lossy side for gain and noise away from the band, and helps low-frequency stability.
 
 Minimum insertion loss measurement
 ----------------------------------
