@@ -1,14 +1,18 @@
 * Quolna drawn core: two common-emitter stages and their bias mirror
 
-.subckt lna_core b1 c1 b2 c2 nb vb1 vb2 cs vss
+.subckt lna_core b1 c1 e1 b2 c2 nb vb1 vb2 cs vss
 
-* stage 1, 4 emitters at 4 mA for a low noise resistance and a 50 ohm input through T1
-xq1 b1 c1 vss gain_stage nx=4 base_w=1.21u base_l=1.21u collector_w=7.98u collector_l=7.98u
-+ damp_l=11.90u feedback_l=5.20u block_w=19.19u block_l=19.19u
+* stage 1, 4 emitters at 4 mA, emitter out on e1 to the degeneration line
+* Its input resistance comes from the line (wT Le), so it carries no shunt feedback. With f on
+* vss the second series RC is a collector damper like the first, and the two share the damping.
+xq1 b1 c1 e1 vss vss gain_stage nx=4 base_w=1.21u base_l=1.21u collector_w=1.25u collector_l=1.25u
++ damp_l=22.10u feedback_l=11.05u block_w=1.25u block_l=1.25u
 
-* stage 2, 3 emitters at 3 mA, fewer than stage 1 so its Miller capacitance lets b2 reach 60 GHz
-xq2 b2 c2 vss gain_stage nx=3 base_w=2.10u base_l=2.10u collector_w=2.44u collector_l=2.44u
-+ damp_l=18.46u feedback_l=3.85u block_w=18.87u block_l=18.87u
+* stage 2, 2 emitters at 2 mA, emitter on vss, shunt feedback with f on b2
+* Two emitters keep Q2's input and Miller capacitance low enough that the flipped interstage
+* peaks near 50 GHz rather than 40 GHz, where K was smallest.
+xq2 b2 c2 vss b2 vss gain_stage nx=2 base_w=1.46u base_l=1.46u collector_w=2.95u collector_l=2.95u
++ damp_l=19.10u feedback_l=7.32u block_w=19.16u block_l=19.16u
 
 * bias device, replica and cold-end decoupling
 xbias nb vb1 vb2 cs vss bias_mirror
