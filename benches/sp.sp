@@ -79,6 +79,27 @@ foreach pass 1 2
   let replica_ma = -vhold#branch * 1000
   if $pass = 1
     echo "replica_ma = $&replica_ma"
+
+    * stage currents per emitter against the replica's
+    * Each collector takes its DC current through the winding above it, which is outside the
+    * drawn core, so this probe holds after extraction. The emitter counts are those of lna_core.
+    let replica_emitters = 2
+    let stage1_emitters = 4
+    let stage2_emitters = 2
+    let replica_per_emitter = replica_ma / replica_emitters
+    let stage1_per_emitter = -l.xdut.xt2.lp#branch * 1000 / stage1_emitters
+    let stage2_per_emitter = -l.xdut.xt3.lp#branch * 1000 / stage2_emitters
+    let stage1_ratio = stage1_per_emitter / replica_per_emitter
+    let stage2_ratio = stage2_per_emitter / replica_per_emitter
+    if abs(stage1_ratio - 1) gt abs(stage2_ratio - 1)
+      let stage_ratio = stage1_ratio
+    else
+      let stage_ratio = stage2_ratio
+    end
+    echo "stage1_ma_per_emitter = $&stage1_per_emitter"
+    echo "stage2_ma_per_emitter = $&stage2_per_emitter"
+    echo "replica_ma_per_emitter = $&replica_per_emitter"
+    echo "stage_ratio = $&stage_ratio"
   end
 
   * S-parameters
