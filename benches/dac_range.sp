@@ -31,7 +31,7 @@ xdac vdda 0 out code4 code3 code2 code1 code0 half bias_dac
 vidac out nb 0
 
 * The windings are DC shorts here, so the bases sit on the cold ends.
-xcore vb1 vdda vb2 vdda nb vb1 vb2 cs 0 lna_core
+xcore vb1 vdda 0 vb2 vdda nb vb1 vb2 cs 0 lna_core
 
 * replica held at the decision voltage
 vcs cs_src 0 {0.65*vdd}

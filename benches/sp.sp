@@ -51,8 +51,12 @@ end
 
 * pass 1 searches at the corner's own temperature, pass 2 at the other end of the range
 foreach pass 1 2
+  * A reset after the temperature step, because the first operating point at the
+  * other end can otherwise fail from the old solution with a NaN device temperature
+  * (fast_cold_wcs, trial code 20 at 85 C).
   if $pass = 2
     option temp = $&tother
+    reset
   end
 
   * successive approximation as cal_sar does it, half unit off during the trials

@@ -1,5 +1,7 @@
 Quolna bias DAC start-up from 0 V, fast and slow supply ramps
 
+.include ../spice/lna_core.spice
+
 .param vdd=1.2
 .param tramp=10n
 .param tstop=2u
@@ -20,7 +22,8 @@ xbh half low vdda 0 sg13g2_buf_1
 
 xdac vdda 0 out code4 code3 code2 code1 code0 half bias_dac
 vidac out nb 0
-xmirror nb vb1 vb2 cs 0 bias_mirror
+* The windings are DC shorts, so the bases sit on the cold ends.
+xcore vb1 vdda 0 vb2 vdda nb vb1 vb2 cs 0 lna_core
 
 * replica held at the decision voltage, following the supply
 vcs cs_src 0 pwl(0 0 {tramp} {0.65*vdd})
