@@ -11,7 +11,6 @@ T {One emitter group, grounded emitter, biased at the current density of the bia
 T {Base trim: with the device and wire load it tunes the transformer secondary at b} -420 -190 0 0 0.25 0.25 {}
 T {Collector trim in series with rppd: tunes the next primary at c and lowers its Q} -420 -165 0 0 0.25 0.25 {}
 T {Shunt feedback c to b through a MIM DC block: lowers the input resistance, flattens the gain over corners and keeps K above 1 at fast_cold} -420 -140 0 0 0.25 0.25 {}
-T {Wire loads are estimates (5 fF a node) until the core is drawn} -420 -115 0 0 0.25 0.25 {}
 C {ipin.sym} -400 -80 0 0 {name=p1 lab=b
 format="*+ nx=4 base_w=1.21u base_l=1.21u collector_w=7.98u collector_l=7.98u damp_l=11.90u feedback_l=5.20u block_w=19.19u block_l=19.19u
 *.ipin @lab"}
@@ -33,12 +32,6 @@ m=1
 spiceprefix=X}
 C {lab_pin.sym} -200 -30 0 0 {name=l5 lab=b}
 C {lab_pin.sym} -200 30 0 0 {name=l6 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -300 0 0 0 {name=C2
-model=cparasitic
-C=5f
-spiceprefix=X}
-C {lab_pin.sym} -300 -30 0 0 {name=l7 lab=b}
-C {lab_pin.sym} -300 30 0 0 {name=l8 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 200 0 0 0 {name=C3
 model=cap_cmim
 w=\{collector_w\}
@@ -57,12 +50,6 @@ b=0
 m=1}
 C {lab_pin.sym} 200 90 0 0 {name=l11 lab=damp}
 C {lab_pin.sym} 200 150 0 0 {name=l12 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 300 0 0 0 {name=C4
-model=cparasitic
-C=5f
-spiceprefix=X}
-C {lab_pin.sym} 300 -30 0 0 {name=l13 lab=c}
-C {lab_pin.sym} 300 30 0 0 {name=l14 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 0 -200 0 0 {name=C5
 model=cap_cmim
 w=\{block_w\}

@@ -29,10 +29,6 @@ mirror = [
     ("Cold-end decaps, 2 x 5 pF per end: 0.27 ohm at 60 GHz, 16 ohm at 1 GHz",
      [cap(C, "CV1A", "vb1", "vss", w="58e-6", l="58e-6"), cap(C, "CV1B", "vb1", "vss", w="58e-6", l="58e-6"),
       cap(C, "CV2A", "vb2", "vss", w="58e-6", l="58e-6"), cap(C, "CV2B", "vb2", "vss", w="58e-6", l="58e-6")]),
-    ("Wire loads",
-     [cap(W, "CWNB", "nb", "vss", C="30f"), cap(W, "CWBB", "bb", "vss", C="5f"),
-      cap(W, "CWBR", "br", "vss", C="5f"), cap(W, "CWCS", "cs", "vss", C="20f"),
-      cap(W, "CWV1", "vb1", "vss", C="10f"), cap(W, "CWV2", "vb2", "vss", C="10f")]),
 ]
 schematic(f"{OUT}/bias_mirror.sch",
           [("nb", "iopin"), ("vb1", "iopin"), ("vb2", "iopin"), ("cs", "iopin"), ("vss", "iopin")], mirror,
