@@ -1,0 +1,467 @@
+# Draws lna_core from the kit's PCells: klayout -zz -r layout/lna_core.py -rd out=build/layout/lna_core.gds
+import math
+import os
+import re
+
+import pya
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CORE = os.path.join(ROOT, "spice/lna_core.spice")
+CELLS = {"gain_stage": os.path.join(ROOT, "build/xschem/gain_stage.spice"),
+         "bias_mirror": os.path.join(ROOT, "build/xschem/bias_mirror.spice")}
+OUT = globals().get("out", os.path.join(ROOT, "build/layout/lna_core.gds"))
+
+# Qb and Qr instances are read from bias_mirror; dummies go at both ends of their row
+DUMMIES = int(globals().get("dummies", 1))
+GAP = 3.0
+WIRE = 0.5
+TM1_WIRE = 2.0
+BAND = 3.0
+
+LAYER = {"Activ": (1, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0),
+         "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0),
+         "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0), "MIM": (36, 0), "TEXT": (63, 0)}
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
+# via between METALS[i] and METALS[i+1]: layer, size, space, enclosure
+VIAS = [("Via1", 0.19, 0.29, 0.06), ("Via2", 0.19, 0.29, 0.06), ("Via3", 0.19, 0.29, 0.06),
+        ("Via4", 0.19, 0.29, 0.06), ("TopVia1", 0.42, 0.42, 0.42)]
+
+
+# Netlists
+
+def number(text):
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
+    match = re.fullmatch(r"([-+0-9.eE]+?)(meg|[fpnumk])?", text.strip().lower())
+    return float(match.group(1)) * scale.get(match.group(2), 1.0)
+
+
+def read_subckts(path):
+    """Subcircuits of a SPICE file, xschem's commented header included: {name: (pins, params, devices)}."""
+    lines = []
+    for raw in open(path).read().splitlines():
+        line = raw.strip()
+        if line.lower().startswith(("**.subckt", "**.ends")):
+            line = line[2:]
+        elif line.startswith("*+"):
+            line = line[1:]
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line and not line.startswith("*"):
+            lines.append(line)
+    subckts, current = {}, None
+    for line in lines:
+        words = line.split()
+        head = words[0].lower()
+        if head == ".subckt":
+            pins = [w for w in words[2:] if "=" not in w]
+            params = dict(w.lower().split("=", 1) for w in words[2:] if "=" in w)
+            current = subckts.setdefault(words[1], (pins, params, []))
+        elif head == ".ends":
+            current = None
+        elif current is not None and head[0] in "xqrc":
+            plain = [w for w in words[1:] if "=" not in w]
+            params = dict(w.lower().split("=", 1) for w in words[1:] if "=" in w)
+            current[2].append({"name": words[0].lower(), "nodes": plain[:-1], "model": plain[-1], "params": params})
+    return subckts
+
+
+def value(text, params):
+    text = text.strip("{}")
+    return number(params.get(text, text)) if not re.fullmatch(r"[-+0-9.eE]+[a-z]*", text) else number(text)
+
+
+def expand(instance, subckts):
+    """Kit devices of one instance, with local nets mapped to the instance's nets and sizes evaluated."""
+    pins, defaults, devices = subckts[instance["model"]]
+    params = dict(defaults, **instance["params"])
+    nets = dict(zip(pins, instance["nodes"]))
+    flat = {}
+    for device in devices:
+        if device["model"] == "cparasitic":
+            continue
+        sizes = {k: value(v, params) for k, v in device["params"].items() if k in ("w", "l", "nx")}
+        flat[device["name"]] = {"model": device["model"], "nets": [nets.get(n, n) for n in device["nodes"]], **sizes}
+    return flat
+
+
+def read_design():
+    subckts = {}
+    for path in list(CELLS.values()) + [CORE]:
+        subckts.update(read_subckts(path))
+    ports, _, instances = subckts["lna_core"]
+    stages = [expand(i, subckts) for i in instances if i["model"] == "gain_stage"]
+    mirror = [expand(i, subckts) for i in instances if i["model"] == "bias_mirror"][0]
+    return ports, stages, mirror
+
+
+# Drawing helpers
+
+layout = pya.Layout()
+layout.technology_name = "sg13g2"
+top = layout.create_cell("lna_core")
+pcells = {}
+
+
+def layer(name, purpose=None):
+    number_, datatype = LAYER[name]
+    return layout.layer(number_, datatype if purpose is None else purpose)
+
+
+def snap(x):
+    return round(x / 0.005) * 0.005
+
+
+def um(x):
+    return f"{round(x * 1e6, 4):g}u"
+
+
+def pcell(name, **params):
+    key = (name, tuple(sorted(params.items())))
+    if key not in pcells:
+        pcells[key] = layout.create_cell(name, "SG13_dev", params)
+    return pcells[key]
+
+
+def place(name, x, y, **params):
+    cell = pcell(name, **params)
+    box = cell.dbbox()
+    trans = pya.DCplxTrans(1, 0, False, snap(x - box.left), snap(y - box.bottom))
+    top.insert(pya.DCellInstArray(cell.cell_index(), trans))
+    return Device(cell, trans)
+
+
+class Device:
+    def __init__(self, cell, trans):
+        self.cell, self.trans = cell, trans
+        self.box = cell.dbbox().transformed(trans)
+
+    def shapes(self, name, purpose=0):
+        boxes = []
+        it = self.cell.begin_shapes_rec(layer(name, purpose))
+        while not it.at_end():
+            boxes.append((it.shape(), it.dtrans()))
+            it.next()
+        return boxes
+
+    def pins(self):
+        """Pin boxes of a PCell by its own labels (npn13G2), or by position (rppd: low, high)."""
+        labels = [(s.text.string, t * s.dtext.trans.disp) for s, t in self.shapes("TEXT") if s.is_text()]
+        boxes = [s.dbbox().transformed(t) for name in ("Metal1", "Metal2") for s, t in self.shapes(name, 2)]
+        found = {}
+        for text, point in labels:
+            for box in boxes:
+                if box.contains(pya.DPoint(point.x, point.y)):
+                    found[text] = box.transformed(self.trans)
+        if not found:
+            ends = sorted(boxes, key=lambda b: b.center().y)
+            found = {"low": ends[0].transformed(self.trans), "high": ends[-1].transformed(self.trans)}
+        return found
+
+    def plate(self, name):
+        return [s.dbbox().transformed(t) for s, t in self.shapes(name)][0].transformed(self.trans)
+
+
+def rect(name, x1, y1, x2, y2, purpose=None):
+    x1, y1, x2, y2 = (snap(v) for v in (x1, y1, x2, y2))
+    top.shapes(layer(name, purpose)).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def wire(name, points, width=WIRE):
+    """Manhattan wire through points, each segment widened by width/2 all round."""
+    for (x1, y1), (x2, y2) in zip(points, points[1:]):
+        rect(name, min(x1, x2) - width / 2, min(y1, y2) - width / 2, max(x1, x2) + width / 2, max(y1, y2) + width / 2)
+
+
+def stack(x, y, bottom, top_name, size=None):
+    """Metal pads from bottom to top_name centred on x, y, with a via array between each pair."""
+    x, y = snap(x), snap(y)
+    first, last = METALS.index(bottom), METALS.index(top_name)
+    size = size or (2.1 if last == METALS.index("TopMetal1") else 0.9)
+    for metal in METALS[first:last + 1]:
+        rect(metal, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+    for via, side, space, enclosure in VIAS[first:last]:
+        count = int((size - 2 * enclosure + space) // (side + space))
+        span = count * side + (count - 1) * space
+        for i in range(count):
+            for j in range(count):
+                vx = snap(x - span / 2) + i * (side + space)
+                vy = snap(y - span / 2) + j * (side + space)
+                rect(via, vx, vy, vx + side, vy + side)
+    return size
+
+
+labels = {}
+
+
+def label(net, name, x, y):
+    """Port label on metal in the top cell: a pin box and its text."""
+    x, y = snap(x), snap(y)
+    rect(name, x - 0.2, y - 0.2, x + 0.2, y + 0.2, purpose=2)
+    top.shapes(layer(name, 25)).insert(pya.DText(net, pya.DTrans(x, y)))
+    labels[net] = (name, x, y)
+
+
+def tie(x, y, band):
+    """Substrate tie of 2 um under the vss band, lifted to the band's Metal3."""
+    device = place("ptap1", x - 1.0, y - 1.0, w="2u", l="2u")
+    stack(x, y, "Metal1", band)
+    return device
+
+
+def vss_band(x1, x2, y, ties=True):
+    rect("Metal3", x1, y - BAND / 2, x2, y + BAND / 2)
+    if ties:
+        count = max(2, math.ceil((x2 - x1) / 15.0) + 1)
+        for i in range(count):
+            tie(x1 + 2 + i * (x2 - x1 - 4) / (count - 1), y, "Metal3")
+
+
+# Gain stage
+# Q sits with its collector trim and block cap above it, the base trim to its left and the
+# feedback resistor up the b spine. A degenerated stage would bring its emitter line out to its
+# own stack and label (e1) in place of the vss spine, with the line itself outside the core.
+
+def draw_stage(x, y, devices, b, c, e):
+    q = devices["xq1"]
+    npn = place("npn13G2", x, y, Nx=int(q["nx"]))
+    pins = npn.pins()
+    box = npn.box
+
+    # base: B strip out to the left, a stack to TopMetal1, the base trim beyond it
+    yb = pins["B"].center().y
+    xc = pins["C"].center().x
+    xb = min(box.left, xc - devices["xc3"]["w"] * 1e6 / 2 - 0.6) - GAP - 1.05
+    wire("Metal1", [(pins["B"].left, yb), (xb, yb)])
+    stack(xb, yb, "Metal1", "TopMetal1")
+    trim = devices["xc1"]
+    width = trim["w"] * 1e6 + 1.2
+    base_trim = place("cmim", xb - 1.05 - GAP - width, yb - width / 2, w=um(trim["w"]), l=um(trim["l"]))
+    top_plate = base_trim.plate("TopMetal1")
+    wire("TopMetal1", [(top_plate.center().x, yb), (xb, yb)], TM1_WIRE)
+
+    # collector: C strip up to a stack, collector trim above it
+    yc = box.top + GAP + 1.05
+    wire("Metal1", [(xc, pins["C"].center().y), (xc, yc)])
+    stack(xc, yc, "Metal1", "TopMetal1")
+    trim = devices["xc3"]
+    width = trim["w"] * 1e6 + 1.2
+    collector_trim = place("cmim", xc - width / 2, yc + 1.05 + GAP, w=um(trim["w"]), l=um(trim["l"]))
+    wire("TopMetal1", [(xc, yc), (xc, collector_trim.plate("TopMetal1").center().y)], TM1_WIRE)
+
+    # damper: rppd right of the collector trim, its bottom plate to the upper end
+    damp = devices["xr1"]
+    plate = collector_trim.plate("Metal5")
+    damper = place("rppd", collector_trim.box.right + GAP + 1.0, plate.center().y - damp["l"] * 1e6 - 1.5,
+                   w=um(damp["w"]), l=um(damp["l"]), b=0)
+    ends = damper.pins()
+    xd, yd = ends["high"].center().x, ends["high"].top + 0.9
+    wire("Metal1", [(xd, ends["high"].center().y), (xd, yd)], 0.3)
+    stack(xd, yd, "Metal1", "Metal5")
+    wire("Metal5", [(plate.center().x, yd), (xd, yd)], 0.9)
+
+    # vss spine right of the stage: emitter line, damper's lower end
+    xs = max(box.right, damper.box.right) + GAP + 1.0
+    ye = pins["E"].center().y
+    wire("Metal2", [(pins["E"].right, ye), (xs, ye)], min(pins["E"].height(), 1.5))
+    stack(xs, ye, "Metal2", "Metal3")
+    ylow = ends["low"].bottom - 0.9
+    wire("Metal1", [(ends["low"].center().x, ends["low"].center().y), (ends["low"].center().x, ylow), (xs, ylow)], 0.3)
+    stack(xs, ylow, "Metal1", "Metal3")
+
+    # feedback: block cap above, rppd on the b spine, block's bottom plate to the rppd's upper end
+    block = devices.get("xc5")
+    spine_top = yb
+    if block:
+        width = block["w"] * 1e6 + 1.2
+        floor = max(collector_trim.box.top, damper.box.top, yd + 0.5) + GAP
+        left = max(xc - width / 2, xb + 2.0 + GAP)
+        block_cap = place("cmim", left, floor, w=um(block["w"]), l=um(block["l"]))
+        wire("TopMetal1", [(xc, collector_trim.plate("TopMetal1").center().y),
+                           (xc, block_cap.plate("TopMetal1").center().y)], TM1_WIRE)
+        feedback = devices["xr2"]
+        plate = block_cap.plate("Metal5")
+        length = feedback["l"] * 1e6
+        resistor = place("rppd", xb - feedback["w"] * 1e6 / 2 - 0.2, plate.center().y - length - 1.5,
+                         w=um(feedback["w"]), l=um(feedback["l"]), b=0)
+        ends = resistor.pins()
+        xr = ends["high"].center().x
+        yr = ends["high"].top + 0.9
+        wire("Metal1", [(xr, ends["high"].center().y), (xr, yr)], 0.3)
+        stack(xr, yr, "Metal1", "Metal5")
+        wire("Metal5", [(xr, yr), (plate.left + 1.0, yr)], 0.9)
+        spine_top = ends["low"].bottom - GAP
+        wire("Metal1", [(xr, ends["low"].center().y), (xr, spine_top)], 0.3)
+        stack(xr, spine_top, "Metal1", "TopMetal1")
+        wire("TopMetal1", [(xb, yb), (xr, spine_top)], TM1_WIRE)
+
+    label(b, "TopMetal1", xb, yb)
+    label(c, "TopMetal1", xc, yc)
+    return {"box": bounding(), "base_trim": base_trim, "spine": (xs, max(ye, ylow)), "q": npn}
+
+
+def bounding():
+    return top.dbbox()
+
+
+def draw_stages(stages, ports, x, y):
+    results = []
+    for index, devices in enumerate(stages, start=1):
+        b, c, e = devices["xq1"]["nets"][1], devices["xq1"]["nets"][0], devices["xq1"]["nets"][2]
+        start = x if not results else results[-1]["box"].right + 2 * GAP
+        width = devices["xc1"]["w"] * 1e6 + 1.2
+        results.append(draw_stage(start + width + 2 * GAP + 2.1 + 3.35, y, devices, b, c, e))
+
+    # vss band under both stages, every spine and base-trim plate dropped onto it
+    floor = min(r["q"].box.bottom for r in results) - GAP
+    for r in results:
+        floor = min(floor, r["base_trim"].box.bottom - GAP)
+    band_y = floor - BAND / 2
+    x1, x2 = bounding().left, bounding().right
+    vss_band(x1, x2, band_y)
+    for r in results:
+        xs, ye = r["spine"]
+        wire("Metal3", [(xs, ye), (xs, band_y)], 1.0)
+        plate = r["base_trim"].plate("Metal5")
+        xp = plate.center().x
+        wire("Metal5", [(xp, plate.center().y), (xp, band_y)], 0.9)
+        stack(xp, band_y, "Metal3", "Metal5")
+    return band_y, x1, x2
+
+
+# Bias mirror
+# Qb and Qr alternate as BRRB, repeated, so both sets share one centroid; the collectors
+# run to Metal2 tracks above the row and the bases to tracks below it.
+
+def mirror_order(count_b, count_r):
+    if count_b != count_r or count_b % 2:
+        raise SystemExit(f"common centroid wants equal even counts of Qb and Qr, got {count_b} and {count_r}")
+    return ["D"] * DUMMIES + list("BRRB" * (count_b // 2)) + ["D"] * DUMMIES
+
+
+def draw_mirror(mirror, x, top_y):
+    bias = sorted(k for k in mirror if k.startswith("xqb"))
+    replica = sorted(k for k in mirror if k.startswith("xqr"))
+    order = mirror_order(len(bias), len(replica))
+    queues = {"B": list(bias), "R": list(replica)}
+    net_b = mirror[bias[0]]["nets"]
+    net_r = mirror[replica[0]]["nets"]
+    nets = {"B": (net_b[0], net_b[1]), "R": (net_r[0], net_r[1])}
+
+    height = pcell("npn13G2", Nx=1).dbbox().height()
+    y = top_y - 2 * GAP - height
+    devices, xcur = [], x
+    for kind in order:
+        npn = place("npn13G2", xcur, y, Nx=1)
+        devices.append((kind, npn))
+        xcur = npn.box.right + 1.0
+    row = devices[0][1].box + devices[-1][1].box
+
+    # tracks: collectors above (nb outer, cs inner), bases below (bb inner, br outer)
+    track = {"cs": row.top + 1.2, "nb": row.top + 2.4, "bb": row.bottom - 1.2, "br": row.bottom - 2.4}
+    names = {nets["B"][0]: "nb", nets["R"][0]: "cs", nets["B"][1]: "bb", nets["R"][1]: "br"}
+
+    # emitters and dummies on one Metal2 line
+    ye = devices[0][1].pins()["E"].center().y
+    wire("Metal2", [(row.left, ye), (row.right, ye)], 1.2)
+    for kind, npn in devices:
+        pins = npn.pins()
+        if kind == "D":
+            xd = pins["C"].right - 0.3
+            rect("Metal1", xd, pins["B"].bottom, xd + 0.3, pins["C"].top)
+            vy = snap(ye - 0.095)
+            rect("Via1", xd + 0.055, vy, xd + 0.245, vy + 0.19)
+            continue
+        collector, base = nets[kind]
+        xp = pins["C"].center().x
+        wire("Metal1", [(xp, pins["C"].center().y), (xp, track[names[collector]])], 0.3)
+        stack(xp, track[names[collector]], "Metal1", "Metal2", 0.6)
+        wire("Metal1", [(xp, pins["B"].center().y), (xp, track[names[base]])], 0.3)
+        stack(xp, track[names[base]], "Metal1", "Metal2", 0.6)
+
+    # base resistors right of the row: upper ends on nb, lower ends to their tracks or decaps
+    xr = row.right + GAP
+    lower = {}
+    for name in ("xrb", "xrr", "xrv1", "xrv2"):
+        device = mirror[name]
+        resistor = place("rppd", xr, row.center().y - device["l"] * 1e6 / 2,
+                         w=um(device["w"]), l=um(device["l"]), b=0)
+        ends = resistor.pins()
+        xp = ends["high"].center().x
+        wire("Metal1", [(xp, ends["high"].center().y), (xp, track["nb"])], 0.3)
+        stack(xp, track["nb"], "Metal1", "Metal2", 0.6)
+        far = [n for n in device["nets"][:2] if n != nets["B"][0]][0]
+        lower[far] = (xp, ends["low"])
+        xr = resistor.box.right + GAP
+    right = xr
+    for net in (nets["B"][1], nets["R"][1]):
+        xp, end = lower[net]
+        wire("Metal1", [(xp, end.center().y), (xp, track[names[net]])], 0.3)
+        stack(xp, track[names[net]], "Metal1", "Metal2", 0.6)
+
+    for name in ("cs", "nb", "bb", "br"):
+        wire("Metal2", [(row.left + 1.0, track[name]), (right - GAP, track[name])], 0.6)
+
+    label(nets["B"][0], "Metal2", row.left + 1.0, track["nb"])
+    label(nets["R"][0], "Metal2", row.left + 1.0, track["cs"])
+    vb = {net: lower[net] for net in lower if net not in (nets["B"][1], nets["R"][1])}
+    return row, ye, right, vb, track
+
+
+def draw_decaps(mirror, x, top_y, vb, track_bottom):
+    """Cold-end decaps in one row, bottom plates joined on Metal5 and dropped to a vss band."""
+    decaps = sorted((k for k in mirror if mirror[k]["model"] == "cap_cmim"), key=lambda k: mirror[k]["nets"][0])
+    caps, xcur = [], x
+    y = top_y - GAP - BAND - GAP
+    for name in decaps:
+        device = mirror[name]
+        width = device["w"] * 1e6 + 1.2
+        cap = place("cmim", xcur, y - width, w=um(device["w"]), l=um(device["l"]))
+        caps.append((device["nets"][0], cap))
+        xcur = cap.box.right + 1.0
+    row = caps[0][1].box + caps[-1][1].box
+    rect("Metal5", row.left, row.top - 2.0, row.right, row.top)
+    lower_band = y + BAND / 2 + 0.0
+    vss_band(row.left, row.right, lower_band)
+    for i in range(4):
+        xp = row.left + 2 + i * (row.width() - 4) / 3
+        wire("Metal5", [(xp, row.top - 1.0), (xp, lower_band)], 0.9)
+        stack(xp, lower_band, "Metal3", "Metal5")
+
+    # each vb pair joined on TopMetal1 just under the plates' top edge, then up to its resistor
+    for level, (net, (xp, end)) in enumerate(sorted(vb.items(), key=lambda item: item[1][0])):
+        plates = [cap.plate("TopMetal1") for n, cap in caps if n == net]
+        joined = plates[0] + plates[-1]
+        yj = joined.top - 2.0
+        rect("TopMetal1", joined.left + 1.0, yj - 1.0, joined.right - 1.0, yj + 1.0)
+        ys = track_bottom - 2.4 - 4.0 * level
+        wire("Metal1", [(xp, end.center().y), (xp, ys)], 0.3)
+        stack(xp, ys, "Metal1", "TopMetal1")
+        xt = min(max(xp, joined.left + 2.0), joined.right - 2.0)
+        wire("TopMetal1", [(xp, ys), (xt, ys), (xt, yj)], TM1_WIRE)
+        label(net, "TopMetal1", xt, yj)
+    return row, lower_band
+
+
+def main():
+    ports, stages, mirror = read_design()
+    band_y, x1, x2 = draw_stages(stages, ports, 0.0, 0.0)
+    row, ye, right, vb, track = draw_mirror(mirror, x1 + 6.0, band_y - BAND / 2)
+    decap_row, lower_band = draw_decaps(mirror, x1, track["br"] - 4.0 * len(vb) - 2 * GAP, vb, track["br"])
+
+    # vss: mirror emitter line to both bands by Metal3 risers at the row's ends
+    for xp in (row.left - GAP, right):
+        wire("Metal2", [(row.left, ye), (xp, ye)] if xp < row.left else [(row.right, ye), (xp, ye)], 1.2)
+        stack(xp, ye, "Metal2", "Metal3")
+        wire("Metal3", [(xp, band_y), (xp, lower_band)], 1.0)
+    label("vss", "Metal3", x1 + 1.0, band_y)
+
+    missing = [p for p in ports if p not in labels]
+    if missing:
+        raise SystemExit(f"ports with no label: {' '.join(missing)}")
+    os.makedirs(os.path.dirname(OUT), exist_ok=True)
+    layout.write(OUT)
+    box = top.dbbox()
+    print(f"lna_core: {box.width():.2f} x {box.height():.2f} um, {box.width() * box.height():.0f} um2 -> {OUT}")
+
+
+main()
