@@ -3,6 +3,8 @@
 PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
+KLAYOUT ?= klayout
 SIGNOFF ?= signoff
 CONFIG := signoff/quolna.toml
 BENCHES := sp calsim startup bias_step
@@ -11,6 +13,9 @@ CELLS := gain_stage bias_mirror bias_dac strongarm
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 COSIM := build/rtl/cal_sar_cosim.vvp
+GDS := build/layout/lna_core.gds
+CORE_NETLIST := build/layout/lna_core.spice
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 CORNER ?= typ
 SEEDS ?= 20
@@ -20,9 +25,9 @@ else
 CORNER_LIST := $(CORNER)
 endif
 
-.PHONY: all netlists rtl test typical corners mc calsim layout model flow datasheet clean
+.PHONY: all netlists rtl gds test typical corners mc calsim layout picture model flow datasheet clean
 
-all: netlists rtl
+all: netlists rtl gds
 
 netlists: $(NETLISTS)
 
@@ -31,6 +36,26 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 	@mkdir -p $(HOME)/.xschem build/xschem
 	xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) -o build/xschem -N $*.spice $< >build/xschem/$*.log 2>&1 || true
 	@grep -qi '^\*\*\.subckt $* ' $@ || { cat build/xschem/$*.log; echo "xschem wrote no netlist for $*"; rm -f $@; exit 1; }
+
+# drawn core and the schematic that LVS holds it to
+gds: $(GDS) $(CORE_NETLIST)
+
+$(GDS): layout/lna_core.py spice/lna_core.spice build/xschem/gain_stage.spice build/xschem/bias_mirror.spice
+	@mkdir -p build/layout
+	KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT) -zz -r layout/lna_core.py -rd out=$@
+
+# xschem comments out the header of its top cell, so it is restored here
+$(CORE_NETLIST): spice/lna_core.spice build/xschem/gain_stage.spice build/xschem/bias_mirror.spice
+	@mkdir -p build/layout
+	{ cat spice/lna_core.spice; sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*+ /+ /' -e 's/^\*\*\.ends/.ends/' \
+	  -e '/^\.end$$/d' build/xschem/gain_stage.spice build/xschem/bias_mirror.spice; } >$@
+
+layout: gds
+	$(PYTHON_EXE) layout/kit_rules.py $(GDS)
+	$(SIGNOFF) run signoff/lna_core.toml
+
+picture: gds
+	$(KLAYOUT) -zz -r layout/plot_lna_core.py
 
 rtl: $(COSIM)
 
@@ -57,7 +82,7 @@ mc: all
 calsim: all
 	$(SIGNOFF) sim $(CONFIG) calsim --corner $(CORNER) --samples 0
 
-layout model flow datasheet:
+model flow datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
 
 clean:

@@ -334,7 +334,7 @@ def draw_stages(stages, ports, x, y):
 
 def mirror_order(count_b, count_r):
     if count_b != count_r or count_b % 2:
-        raise SystemExit(f"common centroid wants equal even counts of Qb and Qr, got {count_b} and {count_r}")
+        raise RuntimeError(f"common centroid wants equal even counts of Qb and Qr, got {count_b} and {count_r}")
     return ["D"] * DUMMIES + list("BRRB" * (count_b // 2)) + ["D"] * DUMMIES
 
 
@@ -457,7 +457,7 @@ def main():
 
     missing = [p for p in ports if p not in labels]
     if missing:
-        raise SystemExit(f"ports with no label: {' '.join(missing)}")
+        raise RuntimeError(f"ports with no label: {' '.join(missing)}")
     os.makedirs(os.path.dirname(OUT), exist_ok=True)
     layout.write(OUT)
     box = top.dbbox()

@@ -1,0 +1,58 @@
+Quolna drawn core between its transformer models, S21 at the trimmed replica current
+
+.include ../spice/xfmr_nonflipped.spice
+.include ../spice/xfmr_flipped.spice
+
+.param vdd=1.2
+
+vdda vdda 0 {vdd}
+
+* transformers and port trims as at the top level
+xt1 rf_in 0 b1 vb1 0 xfmr_nonflipped
+xtrim_in rf_in 0 cap_cmim w=3.34u l=3.34u m=1
+xdut b1 c1 b2 c2 nb vb1 vb2 cs 0 lna_core
+xt2 c1 vdda b2 vb2 0 xfmr_flipped
+xt3 c2 vdda rf_out 0 0 xfmr_nonflipped
+xtrim_out rf_out 0 cap_cmim w=3.35u l=3.35u m=1
+
+* bench current into nb, trimmed below; cs held at the decision voltage
+ibias vdda nb dc 2m
+vhold cs 0 {0.65*vdd}
+
+vp1 rf_in 0 dc 0 ac 1 portnum 1 z0 50
+vp2 rf_out 0 dc 0 ac 0 portnum 2 z0 50
+
+.control
+set num_threads=1
+let iref_target = 2m
+
+* bisection on the bench current until the replica carries the reference current
+let low = 0.2m
+let high = 10m
+let step = 0
+while step < 40
+  let mid = (low + high) / 2
+  alter ibias dc = $&mid
+  op
+  let ir = -vhold#branch
+  if ir > iref_target
+    let high = mid
+  else
+    let low = mid
+  end
+  let step = step + 1
+end
+let mid = (low + high) / 2
+alter ibias dc = $&mid
+op
+let replica_ma = -vhold#branch * 1000
+let bias_ma = mid * 1000
+echo "replica_ma = $&replica_ma"
+echo "bias_ma = $&bias_ma"
+
+sp lin 239 1e9 120e9 0
+let s21db = db(S_2_1)
+meas sp s21_at60 find s21db at=60e9
+echo "s21_db = $&s21_at60"
+.endc
+.end
