@@ -408,45 +408,52 @@ def draw_mirror(mirror, x, top_y):
 
 
 def draw_decaps(mirror, x, top_y, vb, track_bottom):
-    """Cold-end decaps in one row, bottom plates joined on Metal5 and dropped to a vss band."""
-    decaps = sorted((k for k in mirror if mirror[k]["model"] == "cap_cmim"), key=lambda k: mirror[k]["nets"][0])
-    caps, xcur = [], x
+    """Cold-end decaps, a column for each vb net, on one Metal5 plane dropped to a vss band."""
+    columns = {}
+    for name in sorted(k for k in mirror if mirror[k]["model"] == "cap_cmim"):
+        columns.setdefault(mirror[name]["nets"][0], []).append(mirror[name])
     y = top_y - GAP - BAND - GAP
-    for name in decaps:
-        device = mirror[name]
-        width = device["w"] * 1e6 + 1.2
-        cap = place("cmim", xcur, y - width, w=um(device["w"]), l=um(device["l"]))
-        caps.append((device["nets"][0], cap))
-        xcur = cap.box.right + 1.0
-    row = caps[0][1].box + caps[-1][1].box
-    rect("Metal5", row.left, row.top - 2.0, row.right, row.top)
-    lower_band = y + BAND / 2 + 0.0
-    vss_band(row.left, row.right, lower_band)
+    caps, xcur = {}, x
+    for net in sorted(columns):
+        ycur = y
+        for device in columns[net]:
+            width = device["w"] * 1e6 + 1.2
+            cap = place("cmim", xcur, ycur - width, w=um(device["w"]), l=um(device["l"]))
+            caps.setdefault(net, []).append(cap)
+            ycur = cap.box.bottom - 1.0
+        xcur = max(c.box.right for c in caps[net]) + 1.0
+    block = pya.DBox()
+    for column in caps.values():
+        for cap in column:
+            block += cap.box
+    rect("Metal5", block.left, block.bottom, block.right, block.top)
+    lower_band = y + BAND / 2
+    vss_band(block.left, block.right, lower_band)
     for i in range(4):
-        xp = row.left + 2 + i * (row.width() - 4) / 3
-        wire("Metal5", [(xp, row.top - 1.0), (xp, lower_band)], 0.9)
+        xp = block.left + 2 + i * (block.width() - 4) / 3
+        wire("Metal5", [(xp, block.top - 1.0), (xp, lower_band)], 0.9)
         stack(xp, lower_band, "Metal3", "Metal5")
 
-    # each vb pair joined on TopMetal1 just under the plates' top edge, then up to its resistor
+    # each column's plates joined on TopMetal1 down its middle, then up to its resistor
     for level, (net, (xp, end)) in enumerate(sorted(vb.items(), key=lambda item: item[1][0])):
-        plates = [cap.plate("TopMetal1") for n, cap in caps if n == net]
+        plates = [cap.plate("TopMetal1") for cap in caps[net]]
         joined = plates[0] + plates[-1]
-        yj = joined.top - 2.0
-        rect("TopMetal1", joined.left + 1.0, yj - 1.0, joined.right - 1.0, yj + 1.0)
+        xt = min(max(xp, joined.left + 2.0), joined.right - 2.0)
+        yj = plates[0].top - 2.0
+        wire("TopMetal1", [(xt, plates[0].center().y), (xt, plates[-1].center().y)], TM1_WIRE)
         ys = track_bottom - 2.4 - 4.0 * level
         wire("Metal1", [(xp, end.center().y), (xp, ys)], 0.3)
         stack(xp, ys, "Metal1", "TopMetal1")
-        xt = min(max(xp, joined.left + 2.0), joined.right - 2.0)
         wire("TopMetal1", [(xp, ys), (xt, ys), (xt, yj)], TM1_WIRE)
         label(net, "TopMetal1", xt, yj)
-    return row, lower_band
+    return block, lower_band
 
 
 def main():
     ports, stages, mirror = read_design()
     band_y, x1, x2 = draw_stages(stages, ports, 0.0, 0.0)
     row, ye, right, vb, track = draw_mirror(mirror, x1 + 6.0, band_y - BAND / 2)
-    decap_row, lower_band = draw_decaps(mirror, x1, track["br"] - 4.0 * len(vb) - 2 * GAP, vb, track["br"])
+    decap_row, lower_band = draw_decaps(mirror, x1, track["br"] - 4.0 * len(vb), vb, track["br"])
 
     # vss: mirror emitter line to both bands by Metal3 risers at the row's ends
     for xp in (row.left - GAP, right):
