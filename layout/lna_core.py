@@ -14,17 +14,19 @@ OUT = globals().get("out", os.path.join(ROOT, "build/layout/lna_core.gds"))
 # Qb and Qr instances are read from bias_mirror; dummies go at both ends of their row
 DUMMIES = int(globals().get("dummies", 1))
 GAP = 3.0
+NEAR = 1.5
 WIRE = 0.5
-TM1_WIRE = 2.0
+TM1_WIRE = 1.64
+PAD = 0.82
 BAND = 3.0
 
 LAYER = {"Activ": (1, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0),
          "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0),
          "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0), "MIM": (36, 0), "TEXT": (63, 0)}
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
-# via between METALS[i] and METALS[i+1]: layer, size, space, enclosure
-VIAS = [("Via1", 0.19, 0.29, 0.06), ("Via2", 0.19, 0.29, 0.06), ("Via3", 0.19, 0.29, 0.06),
-        ("Via4", 0.19, 0.29, 0.06), ("TopVia1", 0.42, 0.42, 0.42)]
+# via between METALS[i] and METALS[i+1]: layer, size, space, enclosure below and above
+VIAS = [("Via1", 0.19, 0.29, 0.06, 0.06), ("Via2", 0.19, 0.29, 0.06, 0.06), ("Via3", 0.19, 0.29, 0.06, 0.06),
+        ("Via4", 0.19, 0.29, 0.06, 0.06), ("TopVia1", 0.42, 0.42, 0.1, 0.42)]
 
 
 # Netlists
@@ -172,22 +174,25 @@ def wire(name, points, width=WIRE):
         rect(name, min(x1, x2) - width / 2, min(y1, y2) - width / 2, max(x1, x2) + width / 2, max(y1, y2) + width / 2)
 
 
-def stack(x, y, bottom, top_name, size=None):
-    """Metal pads from bottom to top_name centred on x, y, with a via array between each pair."""
+def stack(x, y, bottom, top_name, size=0.9, top_size=1.64):
+    """Metal pads from bottom to top_name centred on x, y, with a via array between each pair.
+    The lower pads stay small to keep the RF nets light; TopMetal1 takes its least width."""
     x, y = snap(x), snap(y)
     first, last = METALS.index(bottom), METALS.index(top_name)
-    size = size or (2.1 if last == METALS.index("TopMetal1") else 0.9)
-    for metal in METALS[first:last + 1]:
-        rect(metal, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-    for via, side, space, enclosure in VIAS[first:last]:
-        count = int((size - 2 * enclosure + space) // (side + space))
+    sizes = [top_size if metal == "TopMetal1" else size for metal in METALS]
+    for index in range(first, last + 1):
+        half = sizes[index] / 2
+        rect(METALS[index], x - half, y - half, x + half, y + half)
+    for index in range(first, last):
+        via, side, space, below, above = VIAS[index]
+        count = min(int((sizes[index] - 2 * below + space) // (side + space)),
+                    int((sizes[index + 1] - 2 * above + space) // (side + space)))
         span = count * side + (count - 1) * space
         for i in range(count):
             for j in range(count):
                 vx = snap(x - span / 2) + i * (side + space)
                 vy = snap(y - span / 2) + j * (side + space)
                 rect(via, vx, vy, vx + side, vy + side)
-    return size
 
 
 labels = {}
@@ -217,35 +222,42 @@ def vss_band(x1, x2, y, ties=True):
 
 
 # Gain stage
-# Q sits with its collector trim and block cap above it, the base trim to its left and the
-# feedback resistor up the b spine. A degenerated stage would bring its emitter line out to its
-# own stack and label (e1) in place of the vss spine, with the line itself outside the core.
+# Q sits with its collector trim and block cap above it, and the base trim and feedback resistor
+# beside its base stack, so the RF nets stay short and the long run is the feedback node on Metal5.
+# A degenerated stage would bring its emitter line out to its own stack and label (e1) in place of
+# the vss spine, with the line itself outside the core.
 
-def draw_stage(x, y, devices, b, c, e):
-    q = devices["xq1"]
-    npn = place("npn13G2", x, y, Nx=int(q["nx"]))
+def base_offset(devices):
+    """Distance from the npn's left edge to the base stack's centre."""
+    probe = Device(pcell("npn13G2", Nx=int(devices["xq1"]["nx"])), pya.DCplxTrans())
+    xc = probe.pins()["C"].center().x - probe.box.left
+    collector = devices["xc3"]["w"] * 1e6 + 1.2
+    return max(NEAR + PAD, collector / 2 - xc + NEAR + 0.45)
+
+
+def draw_stage(x, y, devices, b, c):
+    npn = place("npn13G2", x, y, Nx=int(devices["xq1"]["nx"]))
     pins = npn.pins()
     box = npn.box
-
-    # base: B strip out to the left, a stack to TopMetal1, the base trim beyond it
-    yb = pins["B"].center().y
     xc = pins["C"].center().x
-    xb = min(box.left, xc - devices["xc3"]["w"] * 1e6 / 2 - 0.6) - GAP - 1.05
+
+    # base: B strip out to a stack, the base trim just beyond it
+    yb = pins["B"].center().y
+    xb = box.left - base_offset(devices)
     wire("Metal1", [(pins["B"].left, yb), (xb, yb)])
     stack(xb, yb, "Metal1", "TopMetal1")
     trim = devices["xc1"]
     width = trim["w"] * 1e6 + 1.2
-    base_trim = place("cmim", xb - 1.05 - GAP - width, yb - width / 2, w=um(trim["w"]), l=um(trim["l"]))
-    top_plate = base_trim.plate("TopMetal1")
-    wire("TopMetal1", [(top_plate.center().x, yb), (xb, yb)], TM1_WIRE)
+    base_trim = place("cmim", xb - PAD - NEAR - width, yb - width / 2, w=um(trim["w"]), l=um(trim["l"]))
+    wire("TopMetal1", [(base_trim.plate("TopMetal1").center().x, yb), (xb, yb)], TM1_WIRE)
 
-    # collector: C strip up to a stack, collector trim above it
-    yc = box.top + GAP + 1.05
+    # collector: C strip up to a stack, collector trim just above it
+    yc = box.top + NEAR + PAD
     wire("Metal1", [(xc, pins["C"].center().y), (xc, yc)])
     stack(xc, yc, "Metal1", "TopMetal1")
     trim = devices["xc3"]
     width = trim["w"] * 1e6 + 1.2
-    collector_trim = place("cmim", xc - width / 2, yc + 1.05 + GAP, w=um(trim["w"]), l=um(trim["l"]))
+    collector_trim = place("cmim", xc - width / 2, yc + PAD + NEAR, w=um(trim["w"]), l=um(trim["l"]))
     wire("TopMetal1", [(xc, yc), (xc, collector_trim.plate("TopMetal1").center().y)], TM1_WIRE)
 
     # damper: rppd right of the collector trim, its bottom plate to the upper end
@@ -268,31 +280,25 @@ def draw_stage(x, y, devices, b, c, e):
     wire("Metal1", [(ends["low"].center().x, ends["low"].center().y), (ends["low"].center().x, ylow), (xs, ylow)], 0.3)
     stack(xs, ylow, "Metal1", "Metal3")
 
-    # feedback: block cap above, rppd on the b spine, block's bottom plate to the rppd's upper end
+    # feedback: rppd standing on the base stack, its upper end up on Metal5 to the block cap above
     block = devices.get("xc5")
-    spine_top = yb
     if block:
         width = block["w"] * 1e6 + 1.2
-        floor = max(collector_trim.box.top, damper.box.top, yd + 0.5) + GAP
-        left = max(xc - width / 2, xb + 2.0 + GAP)
-        block_cap = place("cmim", left, floor, w=um(block["w"]), l=um(block["l"]))
+        floor = max(collector_trim.box.top, damper.box.top, yd + 0.5) + NEAR
+        block_cap = place("cmim", xc - width / 2, floor, w=um(block["w"]), l=um(block["l"]))
         wire("TopMetal1", [(xc, collector_trim.plate("TopMetal1").center().y),
                            (xc, block_cap.plate("TopMetal1").center().y)], TM1_WIRE)
         feedback = devices["xr2"]
-        plate = block_cap.plate("Metal5")
-        length = feedback["l"] * 1e6
-        resistor = place("rppd", xb - feedback["w"] * 1e6 / 2 - 0.2, plate.center().y - length - 1.5,
+        resistor = place("rppd", xb - feedback["w"] * 1e6 / 2 - 0.2, yb + 0.45 + 0.5,
                          w=um(feedback["w"]), l=um(feedback["l"]), b=0)
         ends = resistor.pins()
-        xr = ends["high"].center().x
+        wire("Metal1", [(xb, ends["low"].center().y), (xb, yb)], 0.3)
         yr = ends["high"].top + 0.9
-        wire("Metal1", [(xr, ends["high"].center().y), (xr, yr)], 0.3)
-        stack(xr, yr, "Metal1", "Metal5")
-        wire("Metal5", [(xr, yr), (plate.left + 1.0, yr)], 0.9)
-        spine_top = ends["low"].bottom - GAP
-        wire("Metal1", [(xr, ends["low"].center().y), (xr, spine_top)], 0.3)
-        stack(xr, spine_top, "Metal1", "TopMetal1")
-        wire("TopMetal1", [(xb, yb), (xr, spine_top)], TM1_WIRE)
+        wire("Metal1", [(xb, ends["high"].center().y), (xb, yr)], 0.3)
+        stack(xb, yr, "Metal1", "Metal5")
+        plate = block_cap.plate("Metal5")
+        ym = plate.bottom + 1.0
+        wire("Metal5", [(xb, yr), (xb, ym), (plate.left + 1.0, ym)], 0.9)
 
     label(b, "TopMetal1", xb, yb)
     label(c, "TopMetal1", xc, yc)
@@ -303,19 +309,16 @@ def bounding():
     return top.dbbox()
 
 
-def draw_stages(stages, ports, x, y):
+def draw_stages(stages, x, y):
     results = []
-    for index, devices in enumerate(stages, start=1):
-        b, c, e = devices["xq1"]["nets"][1], devices["xq1"]["nets"][0], devices["xq1"]["nets"][2]
+    for devices in stages:
+        collector, base = devices["xq1"]["nets"][:2]
         start = x if not results else results[-1]["box"].right + 2 * GAP
         width = devices["xc1"]["w"] * 1e6 + 1.2
-        results.append(draw_stage(start + width + 2 * GAP + 2.1 + 3.35, y, devices, b, c, e))
+        results.append(draw_stage(start + width + NEAR + PAD + base_offset(devices), y, devices, base, collector))
 
     # vss band under both stages, every spine and base-trim plate dropped onto it
-    floor = min(r["q"].box.bottom for r in results) - GAP
-    for r in results:
-        floor = min(floor, r["base_trim"].box.bottom - GAP)
-    band_y = floor - BAND / 2
+    band_y = bounding().bottom - GAP - BAND / 2
     x1, x2 = bounding().left, bounding().right
     vss_band(x1, x2, band_y)
     for r in results:
@@ -342,7 +345,6 @@ def draw_mirror(mirror, x, top_y):
     bias = sorted(k for k in mirror if k.startswith("xqb"))
     replica = sorted(k for k in mirror if k.startswith("xqr"))
     order = mirror_order(len(bias), len(replica))
-    queues = {"B": list(bias), "R": list(replica)}
     net_b = mirror[bias[0]]["nets"]
     net_r = mirror[replica[0]]["nets"]
     nets = {"B": (net_b[0], net_b[1]), "R": (net_r[0], net_r[1])}
@@ -451,7 +453,7 @@ def draw_decaps(mirror, x, top_y, vb, track_bottom):
 
 def main():
     ports, stages, mirror = read_design()
-    band_y, x1, x2 = draw_stages(stages, ports, 0.0, 0.0)
+    band_y, x1, x2 = draw_stages(stages, 0.0, 0.0)
     row, ye, right, vb, track = draw_mirror(mirror, x1 + 6.0, band_y - BAND / 2)
     decap_row, lower_band = draw_decaps(mirror, x1, track["br"] - 4.0 * len(vb), vb, track["br"])
 
