@@ -20,9 +20,9 @@ TM1_WIRE = 1.64
 PAD = 0.82
 BAND = 3.0
 
-LAYER = {"Activ": (1, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0),
-         "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0),
-         "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0), "MIM": (36, 0), "TEXT": (63, 0)}
+LAYER = {"Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
+         "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0),
+         "TopMetal1": (126, 0), "TEXT": (63, 0)}
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
 # via between METALS[i] and METALS[i+1]: layer, size, space, enclosure below and above
 VIAS = [("Via1", 0.19, 0.29, 0.06, 0.06), ("Via2", 0.19, 0.29, 0.06, 0.06), ("Via3", 0.19, 0.29, 0.06, 0.06),
@@ -69,7 +69,7 @@ def read_subckts(path):
 
 def value(text, params):
     text = text.strip("{}")
-    return number(params.get(text, text)) if not re.fullmatch(r"[-+0-9.eE]+[a-z]*", text) else number(text)
+    return number(params.get(text, text))
 
 
 def expand(instance, subckts):
@@ -79,8 +79,6 @@ def expand(instance, subckts):
     nets = dict(zip(pins, instance["nodes"]))
     flat = {}
     for device in devices:
-        if device["model"] == "cparasitic":
-            continue
         sizes = {k: value(v, params) for k, v in device["params"].items() if k in ("w", "l", "nx")}
         flat[device["name"]] = {"model": device["model"], "nets": [nets.get(n, n) for n in device["nodes"]], **sizes}
     return flat
@@ -105,8 +103,8 @@ pcells = {}
 
 
 def layer(name, purpose=None):
-    number_, datatype = LAYER[name]
-    return layout.layer(number_, datatype if purpose is None else purpose)
+    gds_layer, datatype = LAYER[name]
+    return layout.layer(gds_layer, datatype if purpose is None else purpose)
 
 
 def snap(x):
@@ -206,24 +204,20 @@ def label(net, name, x, y):
     labels[net] = (name, x, y)
 
 
-def tie(x, y, band):
-    """Substrate tie of 2 um under the vss band, lifted to the band's Metal3."""
-    device = place("ptap1", x - 1.0, y - 1.0, w="2u", l="2u")
-    stack(x, y, "Metal1", band)
-    return device
-
-
-def vss_band(x1, x2, y, ties=True):
+def vss_band(x1, x2, y):
+    """Metal3 band with a 2 um substrate tie under it every 15 um or less."""
     rect("Metal3", x1, y - BAND / 2, x2, y + BAND / 2)
-    if ties:
-        count = max(2, math.ceil((x2 - x1) / 15.0) + 1)
-        for i in range(count):
-            tie(x1 + 2 + i * (x2 - x1 - 4) / (count - 1), y, "Metal3")
+    count = max(2, math.ceil((x2 - x1) / 15.0) + 1)
+    for i in range(count):
+        x = x1 + 2 + i * (x2 - x1 - 4) / (count - 1)
+        place("ptap1", x - 1.0, y - 1.0, w="2u", l="2u")
+        stack(x, y, "Metal1", "Metal3")
 
 
 # Gain stage
 # Q sits with its collector trim and block cap above it, and the base trim and feedback resistor
 # beside its base stack, so the RF nets stay short and the long run is the feedback node on Metal5.
+# Devices are found by their schematic names (Q1, C1, C3, R1, C5, R2).
 # A degenerated stage would bring its emitter line out to its own stack and label (e1) in place of
 # the vss spine, with the line itself outside the core.
 
