@@ -15,8 +15,10 @@ xt2 c1 vdda b2 vb2 0 xfmr_flipped
 xt3 c2 vdda rf_out 0 0 xfmr_nonflipped
 xtrim_out rf_out 0 cap_cmim w=3.35u l=3.35u m=1
 
-* bench current into nb, trimmed below; cs held at the decision voltage
+* bench current into nb, trimmed below
 ibias vdda nb dc 2m
+
+* cs held at the decision voltage
 vhold cs 0 {0.65*vdd}
 
 vp1 rf_in 0 dc 0 ac 1 portnum 1 z0 50
