@@ -2,18 +2,20 @@ Quolna drawn core between its transformer models, S21 at the trimmed replica cur
 
 .include ../spice/xfmr_nonflipped.spice
 .include ../spice/xfmr_flipped.spice
+.include ../spice/emitter_line.spice
 
 .param vdd=1.2
 
 vdda vdda 0 {vdd}
 
-* transformers and port trims as at the top level
+* transformers, emitter line and port trims as at the top level
 xt1 rf_in 0 b1 vb1 0 xfmr_nonflipped
 xtrim_in rf_in 0 cap_cmim w=3.34u l=3.34u m=1
-xdut b1 c1 b2 c2 nb vb1 vb2 cs 0 lna_core
+xdut b1 c1 e1 b2 c2 nb vb1 vb2 cs 0 lna_core
+xline e1 0 0 emitter_line
 xt2 c1 vdda b2 vb2 0 xfmr_flipped
 xt3 c2 vdda rf_out 0 0 xfmr_nonflipped
-xtrim_out rf_out 0 cap_cmim w=3.35u l=3.35u m=1
+xtrim_out rf_out 0 cap_cmim w=3.00u l=3.00u m=1
 
 * bench current into nb, trimmed below
 ibias vdda nb dc 2m

@@ -209,17 +209,21 @@ def vss_band(x1, x2, y):
     rect("Metal3", x1, y - BAND / 2, x2, y + BAND / 2)
     count = max(2, math.ceil((x2 - x1) / 15.0) + 1)
     for i in range(count):
-        x = x1 + 2 + i * (x2 - x1 - 4) / (count - 1)
-        place("ptap1", x - 1.0, y - 1.0, w="2u", l="2u")
-        stack(x, y, "Metal1", "Metal3")
+        tie(x1 + 2 + i * (x2 - x1 - 4) / (count - 1), y)
+
+
+def tie(x, y):
+    """2 um substrate tie centred on x, y, brought up to Metal3."""
+    place("ptap1", x - 1.0, y - 1.0, w="2u", l="2u")
+    stack(x, y, "Metal1", "Metal3")
 
 
 # Gain stage
-# Q sits with its collector trim and block cap above it, and the base trim and feedback resistor
-# beside its base stack, so the RF nets stay short and the long run is the feedback node on Metal5.
+# Q sits with its collector trim and block cap above it and the damper to its right. In a stage
+# with its emitter on vss, the base trim and feedback resistor sit beside its base stack, so the RF
+# nets stay short and the long run is the feedback node on Metal5. A degenerated stage brings its
+# emitter straight out to the core's left edge instead, so its base stack and trim go under Q.
 # Devices are found by their schematic names (Q1, C1, C3, R1, C5, R2).
-# A degenerated stage would bring its emitter line out to its own stack and label (e1) in place of
-# the vss spine, with the line itself outside the core.
 
 def base_offset(devices):
     """Distance from the npn's left edge to the base stack's centre."""
@@ -229,20 +233,68 @@ def base_offset(devices):
     return max(NEAR + PAD, collector / 2 - xc + NEAR + 0.45)
 
 
-def draw_stage(x, y, devices, b, c):
+def degenerated(devices):
+    collector, base, emitter, ground = devices["xq1"]["nets"]
+    return emitter != ground
+
+
+def fill(x1, y1, x2, y2, lower):
+    """Via array between METALS[lower] and the metal above over the overlap x1, y1, x2, y2."""
+    via, side, space, below, above = VIAS[lower]
+    margin = max(below, above)
+    counts = [int((length - 2 * margin + space) // (side + space)) for length in (x2 - x1, y2 - y1)]
+    spans = [count * side + (count - 1) * space for count in counts]
+    for i in range(counts[0]):
+        for j in range(counts[1]):
+            vx = snap((x1 + x2 - spans[0]) / 2) + i * (side + space)
+            vy = snap((y1 + y2 - spans[1]) / 2) + j * (side + space)
+            rect(via, vx, vy, vx + side, vy + side)
+
+
+def draw_emitter_port(npn, net):
+    """Emitter strap from the E strip to a pad at the core's left edge, Metal2 up to TopMetal1.
+    Its length and width add series inductance that a C-only extraction cannot see."""
+    strip = npn.pins()["E"]
+    box = npn.box
+    left, right = box.left, strip.right
+
+    # over the emitters: the E strip's own height, vias all along it
+    for index in range(1, 5):
+        rect(METALS[index], left, strip.bottom, right, strip.top)
+        fill(strip.left, strip.bottom, right, strip.top, index)
+    rect("TopMetal1", left, strip.center().y - 1.1, right, strip.center().y + 1.1)
+
+    # beside Q: a pad as tall as the device
+    for index in range(1, 6):
+        rect(METALS[index], left, box.bottom, strip.left, box.top)
+        if index < 5:
+            fill(left, box.bottom, strip.left, box.top, index)
+    label(net, "TopMetal1", left + 0.2, strip.center().y)
+    return {"length": right - left, "pad": (strip.left - left, box.height()), "strip": strip.height()}
+
+
+def draw_stage(x, y, devices):
+    collector_net, base_net, emitter_net, ground = devices["xq1"]["nets"]
     npn = place("npn13G2", x, y, Nx=int(devices["xq1"]["nx"]))
     pins = npn.pins()
     box = npn.box
     xc = pins["C"].center().x
 
-    # base: B strip out to a stack, the base trim just beyond it
-    yb = pins["B"].center().y
-    xb = box.left - base_offset(devices)
-    wire("Metal1", [(pins["B"].left, yb), (xb, yb)])
-    stack(xb, yb, "Metal1", "TopMetal1")
     trim = devices["xc1"]
     width = trim["w"] * 1e6 + 1.2
-    base_trim = place("cmim", xb - PAD - NEAR - width, yb - width / 2, w=um(trim["w"]), l=um(trim["l"]))
+    if degenerated(devices):
+        # base: B strip down to a stack under Q, the base trim to its right
+        xb, yb = xc, box.bottom - NEAR - PAD
+        wire("Metal1", [(xb, pins["B"].center().y), (xb, yb)])
+        stack(xb, yb, "Metal1", "TopMetal1")
+        base_trim = place("cmim", xb + PAD + NEAR, yb - width / 2, w=um(trim["w"]), l=um(trim["l"]))
+    else:
+        # base: B strip out to a stack, the base trim just beyond it
+        yb = pins["B"].center().y
+        xb = box.left - base_offset(devices)
+        wire("Metal1", [(pins["B"].left, yb), (xb, yb)])
+        stack(xb, yb, "Metal1", "TopMetal1")
+        base_trim = place("cmim", xb - PAD - NEAR - width, yb - width / 2, w=um(trim["w"]), l=um(trim["l"]))
     wire("TopMetal1", [(base_trim.plate("TopMetal1").center().x, yb), (xb, yb)], TM1_WIRE)
 
     # collector: C strip up to a stack, collector trim just above it
@@ -254,35 +306,30 @@ def draw_stage(x, y, devices, b, c):
     collector_trim = place("cmim", xc - width / 2, yc + PAD + NEAR, w=um(trim["w"]), l=um(trim["l"]))
     wire("TopMetal1", [(xc, yc), (xc, collector_trim.plate("TopMetal1").center().y)], TM1_WIRE)
 
-    # damper: rppd right of the collector trim, its bottom plate to the upper end
+    # damper: rppd right of the collector trim and clear of Q, its bottom plate to the upper end
     damp = devices["xr1"]
     plate = collector_trim.plate("Metal5")
-    damper = place("rppd", collector_trim.box.right + GAP + 1.0, plate.center().y - damp["l"] * 1e6 - 1.5,
-                   w=um(damp["w"]), l=um(damp["l"]), b=0)
+    xd = max(collector_trim.box.right + GAP, box.right) + 1.0
+    damper = place("rppd", xd, plate.center().y - damp["l"] * 1e6 - 1.5, w=um(damp["w"]), l=um(damp["l"]), b=0)
     ends = damper.pins()
     xd, yd = ends["high"].center().x, ends["high"].top + 0.9
     wire("Metal1", [(xd, ends["high"].center().y), (xd, yd)], 0.3)
     stack(xd, yd, "Metal1", "Metal5")
     wire("Metal5", [(plate.center().x, yd), (xd, yd)], 0.9)
+    grounded = [ends["low"]]
+    right = max(box.right, damper.box.right)
 
-    # vss spine right of the stage: emitter line, damper's lower end
-    xs = max(box.right, damper.box.right) + GAP + 1.0
-    ye = pins["E"].center().y
-    wire("Metal2", [(pins["E"].right, ye), (xs, ye)], min(pins["E"].height(), 1.5))
-    stack(xs, ye, "Metal2", "Metal3")
-    ylow = ends["low"].bottom - 0.9
-    wire("Metal1", [(ends["low"].center().x, ends["low"].center().y), (ends["low"].center().x, ylow), (xs, ylow)], 0.3)
-    stack(xs, ylow, "Metal1", "Metal3")
-
-    # feedback: rppd standing on the base stack, its upper end up on Metal5 to the block cap above
-    block = devices.get("xc5")
-    if block:
-        width = block["w"] * 1e6 + 1.2
-        floor = max(collector_trim.box.top, damper.box.top, yd + 0.5) + NEAR
-        block_cap = place("cmim", xc - width / 2, floor, w=um(block["w"]), l=um(block["l"]))
-        wire("TopMetal1", [(xc, collector_trim.plate("TopMetal1").center().y),
-                           (xc, block_cap.plate("TopMetal1").center().y)], TM1_WIRE)
-        feedback = devices["xr2"]
+    # block cap above the collector trim
+    block = devices["xc5"]
+    width = block["w"] * 1e6 + 1.2
+    floor = max(collector_trim.box.top, damper.box.top, yd + 0.5) + NEAR
+    block_cap = place("cmim", xc - width / 2, floor, w=um(block["w"]), l=um(block["l"]))
+    wire("TopMetal1", [(xc, collector_trim.plate("TopMetal1").center().y),
+                       (xc, block_cap.plate("TopMetal1").center().y)], TM1_WIRE)
+    feedback = devices["xr2"]
+    plate = block_cap.plate("Metal5")
+    if feedback["nets"][1] == base_net:
+        # shunt feedback: rppd standing on the base stack, its upper end up on Metal5 to the block cap
         resistor = place("rppd", xb - feedback["w"] * 1e6 / 2 - 0.2, yb + 0.45 + 0.5,
                          w=um(feedback["w"]), l=um(feedback["l"]), b=0)
         ends = resistor.pins()
@@ -290,13 +337,47 @@ def draw_stage(x, y, devices, b, c):
         yr = ends["high"].top + 0.9
         wire("Metal1", [(xb, ends["high"].center().y), (xb, yr)], 0.3)
         stack(xb, yr, "Metal1", "Metal5")
-        plate = block_cap.plate("Metal5")
         ym = plate.bottom + 1.0
         wire("Metal5", [(xb, yr), (xb, ym), (plate.left + 1.0, ym)], 0.9)
+    elif feedback["nets"][1] == ground:
+        # second damper: rppd right of the first, its upper end level with the block cap
+        resistor = place("rppd", damper.box.right + GAP, plate.center().y - feedback["l"] * 1e6 - 1.5,
+                         w=um(feedback["w"]), l=um(feedback["l"]), b=0)
+        ends = resistor.pins()
+        xr, yr = ends["high"].center().x, ends["high"].top + 0.9
+        wire("Metal1", [(xr, ends["high"].center().y), (xr, yr)], 0.3)
+        stack(xr, yr, "Metal1", "Metal5")
+        wire("Metal5", [(plate.center().x, yr), (xr, yr)], 0.9)
+        grounded.append(ends["low"])
+        right = max(right, resistor.box.right)
+    else:
+        raise RuntimeError(f"series RC of {collector_net} ends on {feedback['nets'][1]}, neither base nor vss")
 
-    label(b, "TopMetal1", xb, yb)
-    label(c, "TopMetal1", xc, yc)
-    return {"box": bounding(), "base_trim": base_trim, "spine": (xs, max(ye, ylow)), "q": npn}
+    # vss spine right of the stage: the lower ends of the dampers, and the emitter unless it has a port
+    xs = right + GAP + 1.0
+    tops = []
+    for end in grounded:
+        ylow = end.bottom - 0.9
+        wire("Metal1", [(end.center().x, end.center().y), (end.center().x, ylow), (xs, ylow)], 0.3)
+        stack(xs, ylow, "Metal1", "Metal3")
+        tops.append(ylow)
+    # Q's collector must lie within 20 um of a substrate tie (LU.b), and the band is too far
+    # below once a long damper hangs under the stage, so each stage gets a tie of its own.
+    strap, drops = None, []
+    if degenerated(devices):
+        strap = draw_emitter_port(npn, emitter_net)
+        drops.append((box.left + 1.5, box.bottom - NEAR - 1.0))
+        tie(*drops[-1])
+    else:
+        ye = pins["E"].center().y
+        wire("Metal2", [(pins["E"].right, ye), (xs, ye)], min(pins["E"].height(), 1.5))
+        stack(xs, ye, "Metal2", "Metal3")
+        tie(xs, ye - 2.5)
+        tops.append(ye)
+
+    label(base_net, "TopMetal1", xb, yb)
+    label(collector_net, "TopMetal1", xc, yc)
+    return {"box": bounding(), "base_trim": base_trim, "spine": (xs, max(tops)), "drops": drops, "strap": strap}
 
 
 def bounding():
@@ -306,23 +387,24 @@ def bounding():
 def draw_stages(stages, x, y):
     results = []
     for devices in stages:
-        collector, base = devices["xq1"]["nets"][:2]
         start = x if not results else results[-1]["box"].right + 2 * GAP
-        width = devices["xc1"]["w"] * 1e6 + 1.2
-        results.append(draw_stage(start + width + NEAR + PAD + base_offset(devices), y, devices, base, collector))
+        if not degenerated(devices):
+            width = devices["xc1"]["w"] * 1e6 + 1.2
+            start += width + NEAR + PAD + base_offset(devices)
+        results.append(draw_stage(start, y, devices))
 
     # vss band under both stages, every spine and base-trim plate dropped onto it
     band_y = bounding().bottom - GAP - BAND / 2
     x1, x2 = bounding().left, bounding().right
     vss_band(x1, x2, band_y)
     for r in results:
-        xs, ye = r["spine"]
-        wire("Metal3", [(xs, ye), (xs, band_y)], 1.0)
+        for xs, ye in [r["spine"]] + r["drops"]:
+            wire("Metal3", [(xs, ye), (xs, band_y)], 1.0)
         plate = r["base_trim"].plate("Metal5")
         xp = plate.center().x
         wire("Metal5", [(xp, plate.center().y), (xp, band_y)], 0.9)
         stack(xp, band_y, "Metal3", "Metal5")
-    return band_y, x1, x2
+    return band_y, x1, x2, [r["strap"] for r in results if r["strap"]]
 
 
 # Bias mirror
@@ -447,7 +529,7 @@ def draw_decaps(mirror, x, top_y, vb, track_bottom):
 
 def main():
     ports, stages, mirror = read_design()
-    band_y, x1, x2 = draw_stages(stages, 0.0, 0.0)
+    band_y, x1, x2, straps = draw_stages(stages, 0.0, 0.0)
     row, ye, right, vb, track = draw_mirror(mirror, x1 + 6.0, band_y - BAND / 2)
     decap_row, lower_band = draw_decaps(mirror, x1, track["br"] - 4.0 * len(vb), vb, track["br"])
 
@@ -465,6 +547,9 @@ def main():
     layout.write(OUT)
     box = top.dbbox()
     print(f"lna_core: {box.width():.2f} x {box.height():.2f} um, {box.width() * box.height():.0f} um2 -> {OUT}")
+    for strap in straps:
+        print(f"emitter strap: {strap['length']:.2f} um from the edge to the last emitter, pad {strap['pad'][0]:.2f}"
+              f" um long and {strap['pad'][1]:.2f} um wide, then {strap['strip']:.2f} um wide over the emitters")
 
 
 main()
