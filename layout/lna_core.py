@@ -22,11 +22,11 @@ BAND = 3.0
 
 LAYER = {"Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
          "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0),
-         "TopMetal1": (126, 0), "TEXT": (63, 0)}
-METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
+         "TopMetal1": (126, 0), "TopVia2": (133, 0), "TopMetal2": (134, 0), "TEXT": (63, 0)}
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
 # via between METALS[i] and METALS[i+1]: layer, size, space, enclosure below and above
 VIAS = [("Via1", 0.19, 0.29, 0.06, 0.06), ("Via2", 0.19, 0.29, 0.06, 0.06), ("Via3", 0.19, 0.29, 0.06, 0.06),
-        ("Via4", 0.19, 0.29, 0.06, 0.06), ("TopVia1", 0.42, 0.42, 0.1, 0.42)]
+        ("Via4", 0.19, 0.29, 0.06, 0.06), ("TopVia1", 0.42, 0.42, 0.1, 0.42), ("TopVia2", 0.9, 1.06, 0.5, 0.5)]
 
 
 # Netlists
@@ -252,24 +252,28 @@ def fill(x1, y1, x2, y2, lower):
 
 
 def draw_emitter_port(npn, net):
-    """Emitter strap from the E strip to a pad at the core's left edge, Metal2 up to TopMetal1.
-    Its length and width add series inductance that a C-only extraction cannot see."""
+    """Emitter strap from the E strip to a pad at the core's left edge, Metal2 up to TopMetal2,
+    where the emitter line attaches. Its length and width add series inductance that a C-only
+    extraction cannot see."""
     strip = npn.pins()["E"]
     box = npn.box
     left, right = box.left, strip.right
+    ye = strip.center().y
 
     # over the emitters: the E strip's own height, vias all along it
     for index in range(1, 5):
         rect(METALS[index], left, strip.bottom, right, strip.top)
         fill(strip.left, strip.bottom, right, strip.top, index)
-    rect("TopMetal1", left, strip.center().y - 1.1, right, strip.center().y + 1.1)
+    for name in ("TopMetal1", "TopMetal2"):
+        rect(name, left, ye - 1.1, right, ye + 1.1)
+    fill(strip.left, ye - 1.1, right, ye + 1.1, 5)
 
     # beside Q: a pad as tall as the device
-    for index in range(1, 6):
+    for index in range(1, 7):
         rect(METALS[index], left, box.bottom, strip.left, box.top)
-        if index < 5:
+        if index < 6:
             fill(left, box.bottom, strip.left, box.top, index)
-    label(net, "TopMetal1", left + 0.2, strip.center().y)
+    label(net, "TopMetal2", left + 0.2, ye)
     return {"length": right - left, "pad": (strip.left - left, box.height()), "strip": strip.height()}
 
 

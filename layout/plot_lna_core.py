@@ -7,10 +7,10 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 GDS = globals().get("gds", os.path.join(ROOT, "build/layout/lna_core.gds"))
 PNG = globals().get("png", os.path.join(ROOT, "doc/lna_core.png"))
 
-# layers shown, bottom up: Activ, GatPoly, Metal1 to Metal5, MIM, TopMetal1
+# layers shown, bottom up: Activ, GatPoly, Metal1 to Metal5, MIM, TopMetal1, TopMetal2
 SHOWN = [((1, 0), "#00c000"), ((5, 0), "#c00000"), ((8, 0), "#3050ff"), ((10, 0), "#c0a000"),
          ((30, 0), "#a040c0"), ((50, 0), "#00a0a0"), ((67, 0), "#ff8000"), ((36, 0), "#606060"),
-         ((126, 0), "#ff40a0")]
+         ((126, 0), "#ff40a0"), ((134, 0), "#404040")]
 
 view = pya.LayoutView()
 index = view.load_layout(GDS, False)
