@@ -11,7 +11,6 @@ T {One emitter group at the current density of the bias mirror, emitter on port 
 T {Base trim: with the device and wire load it tunes the transformer secondary at b} -420 -190 0 0 0.25 0.25 {}
 T {Collector trim in series with rppd: damps the next primary at c} -420 -165 0 0 0.25 0.25 {}
 T {Series RC from c to port f: shunt feedback with f on b, a second collector damper with f on vss} -420 -140 0 0 0.25 0.25 {}
-T {Wire loads are estimates (5 fF a node) until the core is drawn} -420 -115 0 0 0.25 0.25 {}
 C {ipin.sym} -400 -80 0 0 {name=p1 lab=b
 format="*+ nx=4 base_w=1.21u base_l=1.21u collector_w=1.25u collector_l=1.25u damp_l=22.10u feedback_l=11.05u block_w=1.25u block_l=1.25u
 *.ipin @lab"}
@@ -35,12 +34,6 @@ m=1
 spiceprefix=X}
 C {lab_pin.sym} -200 -30 0 0 {name=l5 lab=b}
 C {lab_pin.sym} -200 30 0 0 {name=l6 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -300 0 0 0 {name=C2
-model=cparasitic
-C=5f
-spiceprefix=X}
-C {lab_pin.sym} -300 -30 0 0 {name=l7 lab=b}
-C {lab_pin.sym} -300 30 0 0 {name=l8 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 200 0 0 0 {name=C3
 model=cap_cmim
 w=\{collector_w\}
@@ -59,18 +52,6 @@ b=0
 m=1}
 C {lab_pin.sym} 200 90 0 0 {name=l11 lab=damp}
 C {lab_pin.sym} 200 150 0 0 {name=l12 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 300 0 0 0 {name=C4
-model=cparasitic
-C=5f
-spiceprefix=X}
-C {lab_pin.sym} 300 -30 0 0 {name=l13 lab=c}
-C {lab_pin.sym} 300 30 0 0 {name=l14 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 100 100 0 0 {name=C6
-model=cparasitic
-C=5f
-spiceprefix=X}
-C {lab_pin.sym} 100 70 0 0 {name=l19 lab=e}
-C {lab_pin.sym} 100 130 0 0 {name=l20 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 0 -200 0 0 {name=C5
 model=cap_cmim
 w=\{block_w\}
