@@ -74,3 +74,41 @@ Second reading
      - medium
      - The port table now allows at most 10 pF on iref, and calsim loads the pin with 10 pF. Four cycles a bit are enough: over 20 samples at slow_cold the error stays at or below 1.25%.
      - calsim ``cal_error_pct`` over 20 samples at slow_cold.
+
+Review of the landed design
+---------------------------
+
+A review of the first circuit ran its benches at crossings of the specification's ranges that the locked corners leave out. The crossings are now corners of our own in signoff/quolna.toml (fast_hot_low, fast_cold_wcs and slow_cold_bcs), so every row runs there in CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 8 36 24
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Fast transistors with wcs passives, 1.32 V, 0 C: smallest K 0.65, abs(delta) 0.84, S11 -7.8 dB. Q2's input and Miller capacitance put the low peak of the flipped interstage near 39 GHz, where fast devices and high-resistance feedback regenerate.
+     - high
+     - Q2 at two emitters moves the peak to about 48 GHz, and an emitter line in stage 1 replaces its resistive shunt feedback. K is now 1.22 at that crossing on the extracted core.
+     - sp ``k_min`` and ``delta_max`` at fast_cold_wcs and at every other corner.
+   * - S21 spans 11.1 to 21.9 dB over the corners, and the gain at typical and fast comes from feedback through Cbc near the edge of stability.
+     - high
+     - Partly fixed. With the degenerated stage 1 the smallest K over all seven corners rose from 0.65 to 1.22, and the spread fell to about 8.5 dB. The rest is the device itself: its maximum stable gain at 60 GHz spans about 6.4 dB over two stages between slow_hot and fast_cold at one current density. The 6 dB aim is not met (design notes, RF chain).
+     - sp ``s21_db`` and ``k_min`` at all seven corners.
+   * - Winding resistance raised by the DC coefficient of aluminium (0.4 % per K), although at 60 GHz the current flows in a skin about 0.35 um deep, so the resistance goes as the square root of resistivity.
+     - medium
+     - The coefficient is 0.2 % per K, derived in doc/transformers.rst, and both models are refitted. The 27 C figures are unchanged.
+     - The insertion-loss tests at 27 C, and the 0, 27 and 85 C table in doc/transformers.rst.
+   * - Slow transistors with bcs passives, 1.08 V, 0 C: calibration ends at code 1, because the unit current follows the rppd sheet resistance. With a -3 sigma Qb to Qr ratio the code runs off the bottom at typ and fast_cold, and cal_done still rises. The range table came from a deck outside the repository.
+     - high
+     - The DAC now has 15 always-on units of 36u, so it spans 15 to 46 units (3.07 to 1), and every corner keeps at least 2.4 codes at each end at plus and minus 3 sigma. The range table is the committed bench dac_range. cal_sar raises ``range_end`` when the search ends at code 0 or 31.
+     - dac_range rows ``dac_range_low``, ``dac_range_high`` and ``dac_half_lsb`` at every corner, calsim row ``cal_range_end``, and the range-end cases of the cal_sar testbench.
+   * - The stages carry about 10 % more current per emitter than the replica, and nothing prints it.
+     - low
+     - Printed by sp at every corner (``stage_ratio``). No fix at the cause: about 7 of the 10 % comes from self-heating, because the replica's collector is held 0.42 V below the stages' at the decision voltage, and moving that voltage changes the comparator's sensing. The isolation resistor of stage 2 now matches its two emitters.
+     - sp ``stage_ratio`` and the stage-to-replica table in the design notes.
+   * - scikit-rf reads a Touchstone file whose frequency column does not increase as one point, with a warning that was silenced, so the insertion-loss call failed with a misleading band message.
+     - low
+     - python/insertion_loss.py rejects such a file by name.
+     - tests/test_insertion_loss.py, cases il_decreasing and il_repeated.
