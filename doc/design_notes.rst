@@ -6,7 +6,7 @@ These notes keep the figures that the design rests on and each design failure me
 Bias point
 ----------
 
-All gain devices, the bias device Qb and the replica Qr run at one current density D of 1.0 mA per emitter. Q1 has four emitters (4 mA) and Q2 three (3 mA). Qb and Qr are each two separate npn13G2 instances with Nx=1, so the reference current is 2D = 2.0 mA. The bases are fed from one node through rppd resistors of 1 kohm divided by the emitter count (500 ohm for Qb and Qr, 250 ohm for Q1, 333 ohm for Q2), so the base-current drops match. Q1 went from the planned two emitters to four during tuning (see the input match failure below).
+All gain devices, the bias device Qb and the replica Qr run at one current density D of 1.0 mA per emitter. Q1 has four emitters (4 mA) and Q2 three (3 mA). Qb and Qr are each two separate npn13G2 instances with Nx=1, so the reference current is 2D = 2.0 mA. The bases are fed from one node through rppd resistors of 1 kohm divided by the emitter count (1 kohm for each Qb and Qr instance, 250 ohm for Q1, 333 ohm for Q2), so the base-current drops match. Each Qb and Qr instance has a base resistor of its own, because two instances on one base node are in parallel and Magic's extraction merges them into one device with Nx=2, which then draws a single area in mismatch. Q1 went from the planned two emitters to four during tuning (see the input match failure below).
 
 RF chain
 --------

@@ -413,7 +413,7 @@ def draw_stages(stages, x, y):
 
 # Bias mirror
 # Qb and Qr alternate as BRRB, repeated, so both sets share one centroid; the collectors
-# run to Metal2 tracks above the row and the bases to tracks below it.
+# run to Metal2 tracks above the row and the bases, one net each, to tracks below it.
 
 def mirror_order(count_b, count_r):
     if count_b != count_r or count_b % 2:
@@ -422,71 +422,75 @@ def mirror_order(count_b, count_r):
 
 
 def draw_mirror(mirror, x, top_y):
-    bias = sorted(k for k in mirror if k.startswith("xqb"))
-    replica = sorted(k for k in mirror if k.startswith("xqr"))
-    order = mirror_order(len(bias), len(replica))
-    net_b = mirror[bias[0]]["nets"]
-    net_r = mirror[replica[0]]["nets"]
-    nets = {"B": (net_b[0], net_b[1]), "R": (net_r[0], net_r[1])}
+    queues = {"B": sorted(k for k in mirror if k.startswith("xqb")),
+              "R": sorted(k for k in mirror if k.startswith("xqr"))}
+    order = mirror_order(len(queues["B"]), len(queues["R"]))
+    supply = mirror[queues["B"][0]]["nets"][0]
+    replica = mirror[queues["R"][0]]["nets"][0]
 
     height = pcell("npn13G2", Nx=1).dbbox().height()
     y = top_y - 2 * GAP - height
     devices, xcur = [], x
     for kind in order:
         npn = place("npn13G2", xcur, y, Nx=1)
-        devices.append((kind, npn))
+        name = None if kind == "D" else queues[kind].pop(0)
+        devices.append((name, npn))
         xcur = npn.box.right + 1.0
     row = devices[0][1].box + devices[-1][1].box
 
-    # tracks: collectors above (nb outer, cs inner), bases below (bb inner, br outer)
-    track = {"cs": row.top + 1.2, "nb": row.top + 2.4, "bb": row.bottom - 1.2, "br": row.bottom - 2.4}
-    names = {nets["B"][0]: "nb", nets["R"][0]: "cs", nets["B"][1]: "bb", nets["R"][1]: "br"}
+    # tracks: collectors above (nb outer, cs inner), bases below in row order
+    track = {replica: row.top + 1.2, supply: row.top + 2.4}
+    bases = [mirror[name]["nets"][1] for name, _ in devices if name]
+    for index, net in enumerate(bases):
+        track[net] = row.bottom - 1.2 * (index + 1)
 
     # emitters and dummies on one Metal2 line
     ye = devices[0][1].pins()["E"].center().y
     wire("Metal2", [(row.left, ye), (row.right, ye)], 1.2)
-    for kind, npn in devices:
+    for name, npn in devices:
         pins = npn.pins()
-        if kind == "D":
+        if name is None:
             xd = pins["C"].right - 0.3
             rect("Metal1", xd, pins["B"].bottom, xd + 0.3, pins["C"].top)
             vy = snap(ye - 0.095)
             rect("Via1", xd + 0.055, vy, xd + 0.245, vy + 0.19)
             continue
-        collector, base = nets[kind]
+        collector, base = mirror[name]["nets"][:2]
         xp = pins["C"].center().x
-        wire("Metal1", [(xp, pins["C"].center().y), (xp, track[names[collector]])], 0.3)
-        stack(xp, track[names[collector]], "Metal1", "Metal2", 0.6)
-        wire("Metal1", [(xp, pins["B"].center().y), (xp, track[names[base]])], 0.3)
-        stack(xp, track[names[base]], "Metal1", "Metal2", 0.6)
+        wire("Metal1", [(xp, pins["C"].center().y), (xp, track[collector])], 0.3)
+        stack(xp, track[collector], "Metal1", "Metal2", 0.6)
+        wire("Metal1", [(xp, pins["B"].center().y), (xp, track[base])], 0.3)
+        stack(xp, track[base], "Metal1", "Metal2", 0.6)
 
     # base resistors right of the row: upper ends on nb, lower ends to their tracks or decaps
+    resistors = sorted((k for k in mirror if mirror[k]["model"] == "rppd"),
+                       key=lambda k: (mirror[k]["nets"][1] not in bases, k))
     xr = row.right + GAP
     lower = {}
-    for name in ("xrb", "xrr", "xrv1", "xrv2"):
+    for name in resistors:
         device = mirror[name]
         resistor = place("rppd", xr, row.center().y - device["l"] * 1e6 / 2,
                          w=um(device["w"]), l=um(device["l"]), b=0)
         ends = resistor.pins()
         xp = ends["high"].center().x
-        wire("Metal1", [(xp, ends["high"].center().y), (xp, track["nb"])], 0.3)
-        stack(xp, track["nb"], "Metal1", "Metal2", 0.6)
-        far = [n for n in device["nets"][:2] if n != nets["B"][0]][0]
+        wire("Metal1", [(xp, ends["high"].center().y), (xp, track[supply])], 0.3)
+        stack(xp, track[supply], "Metal1", "Metal2", 0.6)
+        far = [n for n in device["nets"][:2] if n != supply][0]
         lower[far] = (xp, ends["low"])
         xr = resistor.box.right + GAP
     right = xr
-    for net in (nets["B"][1], nets["R"][1]):
+    for net in bases:
         xp, end = lower[net]
-        wire("Metal1", [(xp, end.center().y), (xp, track[names[net]])], 0.3)
-        stack(xp, track[names[net]], "Metal1", "Metal2", 0.6)
+        wire("Metal1", [(xp, end.center().y), (xp, track[net])], 0.3)
+        stack(xp, track[net], "Metal1", "Metal2", 0.6)
 
-    for name in ("cs", "nb", "bb", "br"):
-        wire("Metal2", [(row.left + 1.0, track[name]), (right - GAP, track[name])], 0.6)
+    for net, yt in track.items():
+        wire("Metal2", [(row.left + 1.0, yt), (right - GAP, yt)], 0.6)
 
-    label(nets["B"][0], "Metal2", row.left + 1.0, track["nb"])
-    label(nets["R"][0], "Metal2", row.left + 1.0, track["cs"])
-    vb = {net: lower[net] for net in lower if net not in (nets["B"][1], nets["R"][1])}
-    return row, ye, right, vb, track
+    label(supply, "Metal2", row.left + 1.0, track[supply])
+    label(replica, "Metal2", row.left + 1.0, track[replica])
+    vb = {net: lower[net] for net in lower if net not in bases}
+    return row, ye, right, vb, min(track.values())
 
 
 def draw_decaps(mirror, x, top_y, vb, track_bottom):
@@ -534,8 +538,8 @@ def draw_decaps(mirror, x, top_y, vb, track_bottom):
 def main():
     ports, stages, mirror = read_design()
     band_y, x1, x2, straps = draw_stages(stages, 0.0, 0.0)
-    row, ye, right, vb, track = draw_mirror(mirror, x1 + 6.0, band_y - BAND / 2)
-    decap_row, lower_band = draw_decaps(mirror, x1, track["br"] - 4.0 * len(vb), vb, track["br"])
+    row, ye, right, vb, track_bottom = draw_mirror(mirror, x1 + 6.0, band_y - BAND / 2)
+    decap_row, lower_band = draw_decaps(mirror, x1, track_bottom - 4.0 * len(vb), vb, track_bottom)
 
     # vss: mirror emitter line to both bands by Metal3 risers at the row's ends
     for xp in (row.left - GAP, right):

@@ -21,10 +21,11 @@ def cap(sym, name, p, m, **k):
 # bias_mirror
 mirror = [
     ("Bias device Qb and replica Qr, two separate Nx=1 instances each so their area mismatch averages",
-     [npn("QB1", "nb", "bb", "vss"), npn("QB2", "nb", "bb", "vss"),
-      npn("QR1", "cs", "br", "vss"), npn("QR2", "cs", "br", "vss")]),
-    ("Base isolation, R = 1k scaled by emitters: 500 ohm for Qb and Qr (2 emitters each), 250 ohm for Q1 (4), 500 ohm for Q2 (2). Equal length, width scaled",
-     [res("RB", "2e-6", "3.6e-6", "nb", "bb"), res("RR", "2e-6", "3.6e-6", "nb", "br"),
+     [npn("QB1", "nb", "bb1", "vss"), npn("QB2", "nb", "bb2", "vss"),
+      npn("QR1", "cs", "br1", "vss"), npn("QR2", "cs", "br2", "vss")]),
+    ("Base isolation, R = 1k scaled by emitters: 1k for each Qb and Qr instance, 250 ohm for Q1 (4), 500 ohm for Q2 (2). Equal length, width scaled. A resistor per instance keeps extraction from merging them",
+     [res("RB1", "1e-6", "3.6e-6", "nb", "bb1"), res("RB2", "1e-6", "3.6e-6", "nb", "bb2"),
+      res("RR1", "1e-6", "3.6e-6", "nb", "br1"), res("RR2", "1e-6", "3.6e-6", "nb", "br2"),
       res("RV1", "4e-6", "3.6e-6", "nb", "vb1"), res("RV2", "2e-6", "3.6e-6", "nb", "vb2")]),
     ("Cold-end decaps, 2 x 5 pF per end: 0.27 ohm at 60 GHz, 16 ohm at 1 GHz",
      [cap(C, "CV1A", "vb1", "vss", w="58e-6", l="58e-6"), cap(C, "CV1B", "vb1", "vss", w="58e-6", l="58e-6"),
