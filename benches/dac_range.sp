@@ -1,8 +1,8 @@
 Quolna DAC range, the code the replica needs at nominal and plus and minus 3 sigma Qb to Qr area ratio
 
-.include ../spice/lna_core.spice
+* Run by dac_range.py, which includes lna_core, bias_dac and the kit's cells above the
+* circuit and the corner below it, and writes an alter line for each Qb device it finds.
 
-.param vdd=1.2
 .param tstep=200n
 .param tfirst=1u
 
@@ -44,6 +44,7 @@ set num_threads=1
 
 * The kit draws each npn13G2 instance's area with a 10% sigma, whatever its Nx,
 * so we impose the ratio on the area of the inner VBIC device of each Qb instance.
+* Their names differ between the schematic and the extracted core, hence QB_DEVICE.
 * With n instances in Qb and in Qr the ratio's sigma is 10% * sqrt(2/n).
 let n_inst = 2
 let sigma = 0.1 * sqrt(2 / n_inst)
@@ -63,8 +64,7 @@ let current = vector(32)
 let run_index = 0
 while run_index < 3
   let r = ratios[run_index]
-  alter @q.xcore.xbias.xqb1.qnpn13g2[area] = $&r
-  alter @q.xcore.xbias.xqb2.qnpn13g2[area] = $&r
+  alter @QB_DEVICE[area] = $&r
   save i(vics)
   run
 
