@@ -26,7 +26,7 @@ else
 CORNER_LIST := $(CORNER)
 endif
 
-.PHONY: all netlists rtl gds test typical corners mc calsim layout picture model flow datasheet clean
+.PHONY: all netlists rtl gds rules test typical corners mc calsim layout picture model flow datasheet clean
 
 all: netlists rtl gds
 
@@ -51,8 +51,11 @@ $(CORE_NETLIST): spice/lna_core.spice build/xschem/gain_stage.spice build/xschem
 	{ cat spice/lna_core.spice; sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*+ /+ /' -e 's/^\*\*\.ends/.ends/' \
 	  -e '/^\.end$$/d' build/xschem/gain_stage.spice build/xschem/bias_mirror.spice; } >$@
 
-layout: gds
+# our own measurement of LU.b and the wide-metal spacing rules
+rules: gds
 	$(PYTHON_EXE) layout/kit_rules.py $(GDS)
+
+layout: rules
 	$(SIGNOFF) run signoff/lna_core.toml
 
 picture: gds
