@@ -3,8 +3,9 @@
 
 The element values are solved so that the Z-parameters at 60 GHz and 27 C give the
 measured L, Q and k of each transformer and the minimum insertion loss that those
-figures imply. With --check the written models are simulated in ngspice and the
-same figures are read back from its Z- and S-parameters.
+figures imply. Each winding resistance is a DC resistor and R-L sections that follow
+the square root of frequency from 1 to 120 GHz. With --check the written models are
+simulated in ngspice and the same figures are read back from its Z- and S-parameters.
 """
 
 import argparse
@@ -23,11 +24,17 @@ FREQUENCY = 60e9
 OMEGA = 2 * math.pi * FREQUENCY
 Z0 = 50.0
 
-# Aluminium's resistivity rises 0.4 % per K. At 60 GHz the skin depth (about 0.35 um) is far
-# below the thickness of the top metals, so the winding resistance goes as the square root of
-# the resistivity and rises at half that rate.
+# Aluminium's resistivity rises 0.4 % per K. Above a few GHz the skin depth is below the
+# thickness of the top metals, so the skin part of the winding resistance goes as the square
+# root of the resistivity and rises at half that rate.
 TC_RESISTIVITY = 0.004
-TC1 = TC_RESISTIVITY / 2
+TC_SKIN = TC_RESISTIVITY / 2
+
+# Skin-effect ladder, normalised to 1 ohm at 60 GHz. The DC part is set at half the 1 GHz
+# value, so that the square-root law holds down to 1 GHz.
+SKIN_FREQUENCIES = np.logspace(9, math.log10(120e9), 60)
+SKIN_SECTIONS = 4
+DC_FRACTION = 0.5 * math.sqrt(1e9 / FREQUENCY)
 
 # Measured figures at 60 GHz (millimetre-wave transformer topologies paper, Section III, Table II)
 TARGETS = {
@@ -45,21 +52,67 @@ PARASITICS = {
 }
 
 
+def ladder_impedance(ladder, omega, temp=27.0):
+    """Series impedance of the normalised ladder: DC resistor, then R parallel L sections."""
+    r_dc, sections = ladder
+    z = r_dc * (1 + TC_RESISTIVITY * (temp - 27.0))
+    for r, l in sections:
+        r = r * (1 + TC_SKIN * (temp - 27.0))
+        z = z + 1 / (1 / r + 1 / (1j * omega * l))
+    return z
+
+
+def fit_ladder():
+    omega = 2 * math.pi * SKIN_FREQUENCIES
+    target = np.sqrt(SKIN_FREQUENCIES / FREQUENCY)
+
+    def unpack(logx):
+        x = np.exp(logx)
+        return DC_FRACTION, [(x[2 * i], x[2 * i + 1]) for i in range(SKIN_SECTIONS)]
+
+    def residual(logx):
+        return ladder_impedance(unpack(logx), omega).real / target - 1
+
+    # corners spread over the band
+    corners = np.logspace(math.log10(3e9), math.log10(150e9), SKIN_SECTIONS)
+    start = []
+    for corner in corners:
+        r = 0.7 * math.sqrt(corner / FREQUENCY)
+        start += [r, r / (2 * math.pi * corner)]
+    result = least_squares(residual, np.log(start), xtol=1e-14, ftol=1e-14, gtol=1e-14, max_nfev=20000)
+    r_dc, sections = unpack(result.x)
+
+    # scale to exactly 1 ohm at 60 GHz, corner frequencies kept
+    scale_skin = (1 - r_dc) / (ladder_impedance((0.0, sections), OMEGA).real)
+    sections = [(r * scale_skin, l * scale_skin) for r, l in sections]
+    ladder = (r_dc, sections)
+    error = max(abs(ladder_impedance(ladder, omega).real / target - 1))
+    return ladder, error
+
+
+LADDER, LADDER_ERROR = fit_ladder()
+
+
+def winding_impedance(r60, omega, temp=27.0, skin=True):
+    if not skin:
+        return r60 * (1 + TC_SKIN * (temp - 27.0))
+    return r60 * ladder_impedance(LADDER, omega, temp)
+
+
 def elements(name, x):
     lp, ls, rp, rs, kc, ck = x
     p = PARASITICS[name]
     return dict(lp=lp, ls=ls, rp=rp, rs=rs, k=kc, ck=ck, **p)
 
 
-def z_matrix(e, omega, temp=27.0):
+def z_matrix(e, omega, temp=27.0, skin=True):
     """Two-port Z at port 1 = p1, port 2 = s1, with p2, s2 and sub grounded."""
     s = 1j * omega
-    scale = 1 + TC1 * (temp - 27.0)
     mutual = e["k"] * math.sqrt(e["lp"] * e["ls"])
 
     # winding branches as a coupled impedance, then its admittance
-    zw = np.array([[e["rp"] * scale + s * e["lp"], s * mutual],
-                   [s * mutual, e["rs"] * scale + s * e["ls"]]])
+    zw = np.array([[winding_impedance(e["rp"], omega, temp, skin) + s * e["lp"], s * mutual],
+                   [s * mutual, winding_impedance(e["rs"], omega, temp, skin) + s * e["ls"]]])
     y = np.linalg.inv(zw)
 
     # shunt oxide and substrate at the live terminals
@@ -101,9 +154,9 @@ def min_insertion_loss_db(z):
 def fit(name):
     target = TARGETS[name]
 
-    def residual(logx):
+    def residual(logx, skin=False):
         x = np.exp(logx)
-        got = figures(z_matrix(elements(name, x), OMEGA), OMEGA)
+        got = figures(z_matrix(elements(name, x), OMEGA, skin=skin), OMEGA)
         return [
             got["lp"] / target["lp"] - 1,
             got["ls"] / target["ls"] - 1,
@@ -124,7 +177,42 @@ def fit(name):
     x = np.exp(result.x)
     if max(abs(r) for r in result.fun) > 1e-4:
         sys.exit(f"fit of {name} did not converge: residuals {result.fun}")
-    return elements(name, x)
+
+    # The fit is made with a plain series R, then the ladder's reactance at 60 GHz is taken
+    # out of each inductance and K is raised to keep the mutual inductance, which leaves the
+    # 60 GHz Z-parameters unchanged. For the non-flipped windings this K comes out above 1,
+    # so the fit is repeated with the ladder in place and K held below 0.99. It then meets the
+    # targets with a larger coupling capacitance.
+    e = elements(name, x)
+    mutual = e["k"] * math.sqrt(e["lp"] * e["ls"])
+    internal = ladder_impedance(LADDER, OMEGA).imag / OMEGA
+    e["lp"] -= e["rp"] * internal
+    e["ls"] -= e["rs"] * internal
+    e["k"] = mutual / math.sqrt(e["lp"] * e["ls"])
+    x = [e["lp"], e["ls"], e["rp"], e["rs"], e["k"], e["ck"]]
+    if e["k"] > 0.99:
+        upper[4] = math.log(0.99)
+        start = [target["lp"] * 0.85, target["ls"] * 0.85] + start[2:]
+        result = least_squares(residual, np.log(start), bounds=(lower, upper), kwargs=dict(skin=True),
+                               xtol=1e-14, ftol=1e-14, gtol=1e-14, max_nfev=2000)
+        x = np.exp(result.x)
+    got = residual(np.log(x), skin=True)
+    if max(abs(r) for r in got) > 1e-4:
+        sys.exit(f"{name} with the skin-effect ladder misses its targets: residuals {got}")
+    e = elements(name, x)
+    return e
+
+
+def winding_lines(name, winding, start, end, r60):
+    r_dc, sections = LADDER
+    nodes = [f"{winding}k{i + 1}" for i in range(len(sections))] + [end]
+    lines = [f"r{winding}_dc {start} {nodes[0]} {name}_dc r={r60 * r_dc:.6g}"]
+    for i, (r, l) in enumerate(sections):
+        lines += [
+            f"r{winding}_skin{i + 1} {nodes[i]} {nodes[i + 1]} {name}_skin r={r60 * r:.6g}",
+            f"l{winding}_skin{i + 1} {nodes[i]} {nodes[i + 1]} {r60 * l:.6g}",
+        ]
+    return lines
 
 
 def spice_text(name, e):
@@ -133,12 +221,15 @@ def spice_text(name, e):
         "* Generated by scripts/fit_xfmr.py, do not edit by hand: rerun the script.",
         f".subckt xfmr_{name} p1 p2 s1 s2 sub",
         "",
-        f"* windings, skin-effect resistance rises {TC1 * 100:.1f} % per K from 27 C",
-        f".model {name}_wire r (tc1={TC1} tnom=27)",
+        "* windings, DC resistance and skin-effect sections",
+        f".model {name}_dc r (tc1={TC_RESISTIVITY} tnom=27)",
+        f".model {name}_skin r (tc1={TC_SKIN} tnom=27)",
         f"lp p1 pm {e['lp']:.6g}",
-        f"rp pm p2 {name}_wire r={e['rp']:.6g}",
-        f"ls s1 sm {e['ls']:.6g}",
-        f"rs sm s2 {name}_wire r={e['rs']:.6g}",
+    ]
+    lines += winding_lines(name, "p", "pm", "p2", e["rp"])
+    lines += [f"ls s1 sm {e['ls']:.6g}"]
+    lines += winding_lines(name, "s", "sm", "s2", e["rs"])
+    lines += [
         f"kps lp ls {e['k']:.6g}",
         "",
         "* oxide and substrate at each terminal",
@@ -200,6 +291,14 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--check", action="store_true", help="read the written models back in ngspice")
     args = parser.parse_args()
+
+    print("| frequency GHz | R / R(60 GHz) | square-root law |")
+    r_dc, sections = LADDER
+    print(f"| DC | {r_dc:.4f} | |")
+    for frequency in (1e9, 3e9, 10e9, 30e9, 45e9, 60e9, 90e9, 120e9):
+        ratio = ladder_impedance(LADDER, 2 * math.pi * frequency).real
+        print(f"| {frequency / 1e9:g} | {ratio:.4f} | {math.sqrt(frequency / FREQUENCY):.4f} |")
+    print(f"largest deviation from 1 to 120 GHz {LADDER_ERROR * 100:.2f} %\n")
 
     print("| model | Lp pH | Ls pH | Rp ohm | Rs ohm | K | Ck fF | LP pH | LS pH | QP | QS | k | ILmin dB |")
     for name in ("flipped", "nonflipped"):
