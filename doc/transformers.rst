@@ -8,7 +8,8 @@ models sit outside the drawn core and carry their feed lines, because the extrac
 inductance.
 
 Each model is the lumped pi circuit of the planar-transformer modelling paper (Section 3). Every
-winding has a series inductance and resistance, the two inductances are coupled by K, each
+winding has a series inductance and a skin-effect resistance (see below), the two inductances are
+coupled by K, each
 terminal has an oxide capacitance to a substrate branch (R in parallel with C), and the windings
 are joined by a coupling capacitance, split between the two ends. The subcircuits are
 ``xfmr_nonflipped`` and ``xfmr_flipped`` with ports ``p1 p2 s1 s2 sub``. The dots are on p1 and
@@ -29,8 +30,20 @@ The minimum insertion loss is 10 log10 of the maximum available gain. For a seri
 circuit it follows from Q and k alone, which gives -1.92 dB for the flipped figures and -1.66 dB
 for the non-flipped ones. The capacitances move it, so the fit takes it as a sixth target. The
 oxide and substrate elements are fixed (a patterned shield is assumed under each transformer, so
-the substrate branch is a low 60 ohm at each terminal), and the two inductances, two resistances,
-K and the coupling capacitance are solved for. Each target is met to better than 0.01%.
+the substrate branch is a low 60 ohm at each terminal), and the two inductances, the two
+resistances at 60 GHz, K and the coupling capacitance are solved for. Each target is met to
+better than 0.01%.
+
+The fit is first made with a plain series resistor. The skin-effect ladder then adds a reactance
+of 0.65 times its resistance at 60 GHz, which is taken out of Lp and Ls, and K is raised to keep
+the mutual inductance, so the Z-parameters at 60 GHz do not change. This works for the flipped
+model (K 0.551 becomes 0.592). For the non-flipped model it would need K = 1.006, which is not
+passive, so the script fits that model again with the ladder in place and K held below 0.99.
+The only solution it finds has a much larger coupling capacitance (62 fF against 9.4 fF with the
+plain resistor). It meets every 60 GHz target, but our rough estimate from the winding area is
+10 to 15 fF between the windings, so the non-flipped model away from 60 GHz is the least
+certain part of the set. It lowers K of the amplifier near 43 GHz (0.72 at fast_cold_wcs with
+the earlier stage 2 damper, against 0.88 with the non-passive K = 1.006 model).
 
 The models are written by::
 
@@ -53,12 +66,12 @@ the model files by hand. The table below is from that ngspice run.
      - minimum insertion loss (dB)
    * - flipped
      - 0 C
-     - 206.0
-     - 204.1
-     - 8.23
-     - 8.64
-     - 0.560
-     - -1.823
+     - 205.3
+     - 203.4
+     - 8.01
+     - 8.42
+     - 0.562
+     - -1.864
    * - flipped
      - 27 C
      - 206.0
@@ -69,20 +82,20 @@ the model files by hand. The table below is from that ngspice run.
      - -1.920
    * - flipped
      - 85 C
-     - 205.9
-     - 203.9
-     - 7.02
+     - 207.4
+     - 205.2
      - 7.39
-     - 0.560
-     - -2.128
+     - 7.77
+     - 0.557
+     - -2.036
    * - non-flipped
      - 0 C
-     - 177.1
-     - 182.1
-     - 6.02
-     - 6.02
-     - 0.909
-     - -1.574
+     - 176.5
+     - 181.5
+     - 5.89
+     - 5.89
+     - 0.911
+     - -1.606
    * - non-flipped
      - 27 C
      - 177.0
@@ -93,12 +106,12 @@ the model files by hand. The table below is from that ngspice run.
      - -1.660
    * - non-flipped
      - 85 C
-     - 176.8
-     - 181.8
-     - 5.11
-     - 5.11
-     - 0.912
-     - -1.845
+     - 178.0
+     - 183.0
+     - 5.34
+     - 5.34
+     - 0.908
+     - -1.773
 
 .. list-table:: Element values
    :header-rows: 1
@@ -107,23 +120,23 @@ the model files by hand. The table below is from that ngspice run.
      - flipped
      - non-flipped
    * - primary inductance Lp
-     - 186.66 pH
-     - 164.70 pH
+     - 173.06 pH
+     - 150.98 pH
    * - secondary inductance Ls
-     - 182.61 pH
-     - 168.98 pH
-   * - primary resistance Rp at 27 C
+     - 170.47 pH
+     - 155.17 pH
+   * - primary resistance Rp at 60 GHz and 27 C
      - 7.940 ohm
-     - 10.473 ohm
-   * - secondary resistance Rs at 27 C
+     - 9.195 ohm
+   * - secondary resistance Rs at 60 GHz and 27 C
      - 7.091 ohm
-     - 10.445 ohm
+     - 8.846 ohm
    * - coupling K
-     - 0.5510
-     - 0.8980
+     - 0.5923
+     - 0.9671
    * - coupling capacitance (total, half at each end)
      - 4.82 fF
-     - 9.44 fF
+     - 62.28 fF
    * - oxide capacitance, each primary terminal
      - 2.25 fF
      - 1.50 fF
@@ -134,27 +147,66 @@ the model files by hand. The table below is from that ngspice run.
      - 60 ohm and 1 fF
      - 60 ohm and 1 fF
 
-The inductances are below the measured L because the shunt and coupling capacitances raise the
-effective inductance at 60 GHz. The flipped model has more oxide capacitance because part of each
+The inductances are below the measured L because the shunt and coupling capacitances and the
+ladder's own inductance raise the effective inductance at 60 GHz. The flipped model has more oxide capacitance because part of each
 winding is not covered by the other.
 
-Temperature
------------
+Skin effect and temperature
+---------------------------
 
-Aluminium's resistivity rho rises by about 0.4% per K. At 60 GHz the skin depth,
-delta = sqrt(rho / (pi f mu0)), is about 0.35 um, far below the 2 um and 3 um of TopMetal1 and
-TopMetal2, so the current flows in a skin of depth delta and a winding's resistance goes as
-rho / delta, which is proportional to sqrt(rho). Its temperature coefficient is then half that of
-rho::
+At 60 GHz the skin depth in aluminium, delta = sqrt(rho / (pi f mu0)), is about 0.35 um, far
+below the 2 um and 3 um of TopMetal1 and TopMetal2. A winding's resistance then goes as
+rho / delta, that is as sqrt(f rho). We take it to follow the square root of frequency from 1 to
+120 GHz, through the 60 GHz value of the fit::
 
-    R(T) / R(27 C) = sqrt(1 + 0.004 (T - 27)) = 1 + 0.002 (T - 27) - ...
+    R(f) = R(60 GHz) sqrt(f / 60 GHz)
 
-The winding resistors use a model with tc1 = 0.002 and tnom = 27. The quadratic term is left out
-because it changes R by less than 0.6% at 85 C. At 85 C the resistance is 11.6% higher, so Q falls
-by about 10% and the insertion loss grows by about 0.2 dB a transformer, as the table shows. Only
-the 27 C figures are targets. Skin effect is not otherwise modelled, so the resistance is the
-60 GHz value at every frequency, and Q below about 40 GHz is lower than measured. This errs on the
-lossy side for gain and noise away from the band, and helps low-frequency stability.
+The DC resistance is set at half the 1 GHz value (0.065 R(60 GHz)), so that the law still holds
+at 1 GHz. A constant resistance at its 60 GHz value would overstate the loss by about 15% at
+45 GHz, near where K of the amplifier is smallest, and so would flatter the stability.
+
+Each winding is a DC resistor followed by four sections of R in parallel with L, as in the
+emitter line. The section values are fitted once, normalised to 1 ohm at 60 GHz, and scaled by
+each winding's resistance, so every winding has the same corner frequencies (0.96, 4.7, 20.8 and
+105 GHz). The fit is within 0.6% of the law from 1 to 120 GHz and exact at 60 GHz.
+
+.. list-table:: Winding resistance against the square-root law, 27 C
+   :header-rows: 1
+
+   * - frequency
+     - R / R(60 GHz), model
+     - sqrt(f / 60 GHz)
+   * - DC
+     - 0.065
+     -
+   * - 1 GHz
+     - 0.129
+     - 0.129
+   * - 10 GHz
+     - 0.408
+     - 0.408
+   * - 30 GHz
+     - 0.710
+     - 0.707
+   * - 45 GHz
+     - 0.865
+     - 0.866
+   * - 60 GHz
+     - 1.000
+     - 1.000
+   * - 90 GHz
+     - 1.232
+     - 1.225
+   * - 120 GHz
+     - 1.409
+     - 1.414
+
+Aluminium's resistivity rises by about 0.4% per K. The DC resistor follows it (tc1 = 0.004), and
+the skin-effect resistors, which go as sqrt(rho), rise at half the rate (tc1 = 0.002). Both use
+tnom = 27 and are linear on either side of it, so a cold corner gets a lower resistance as well.
+The quadratic term of sqrt(rho) is left out because it changes R by less than 0.6% at 85 C. At
+85 C, Q at 60 GHz falls by 5 to 6% and the insertion loss grows by about 0.11 dB a transformer,
+as the table above shows. Only the 27 C figures are targets.
 
 Emitter line
 ------------
