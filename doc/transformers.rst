@@ -246,7 +246,7 @@ worst (most negative) minimum insertion loss in a band, from ``Network.max_gain`
 It raises ``InsertionLossError`` for a missing file, data that is not a two-port, a band outside
 the data, and a file that does not parse. Note that a Touchstone 1.0 two-port whose frequency
 falls from one row to the next starts its noise block there, so rows must be written in rising
-frequency.
+frequency, and the measurement refuses a file whose frequency column does not rise.
 
 The tests in ``tests/test_insertion_loss.py`` write the two models' S-parameters with ngspice
 (``wrs2p``) at test time and check -1.92 dB and -1.66 dB within 0.05 dB at 60 GHz. ngspice is
@@ -263,3 +263,5 @@ required and the test fails without it. The other cases are in ``tests/cases/il_
      - -3 dB in both orders, -2 dB when the band stops at 60 GHz
    * - il_one_port.s1p, il_missing_port.s2p, il_garbled.s2p, a missing file
      - error
+   * - il_decreasing.s2p (rows from 61 down to 59 GHz), il_repeated.s2p (two rows at 60 GHz)
+     - error, because scikit-rf keeps only the first row of such a file
