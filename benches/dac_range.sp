@@ -1,4 +1,4 @@
-Quolna DAC range, the code the replica needs at nominal and plus and minus 3 sigma Qb to Qr area ratio
+Quolna DAC range, the code the replica needs at nominal and at the 3 sigma points of the Qb to Qr area ratio
 
 * Run by dac_range.py, which includes lna_core, bias_dac and the kit's cells above the
 * circuit and the corner below it, and writes an alter line for each Qb device it finds.
@@ -45,17 +45,17 @@ set num_threads=1
 * The kit draws each npn13G2 instance's area with a 10% sigma, whatever its Nx,
 * so we impose the ratio on the area of the inner VBIC device of each Qb instance.
 * Their names differ between the schematic and the extracted core, hence QB_DEVICE.
-* With n instances in Qb and in Qr the ratio's sigma is 10% * sqrt(2/n).
-let n_inst = 2
-let sigma = 0.1 * sqrt(2 / n_inst)
+* The ratio of two sums of areas is skewed upward, so dac_range.py works out its
+* 0.135% and 99.865% points for the instances it finds and writes them in for
+* RATIO_LOW and RATIO_HIGH.
 let iref = 2e-3
 let tfirst = 1e-6
 let tstep = 200e-9
 
 let ratios = vector(3)
 let ratios[0] = 1
-let ratios[1] = 1 + 3 * sigma
-let ratios[2] = 1 - 3 * sigma
+let ratios[1] = RATIO_HIGH
+let ratios[2] = RATIO_LOW
 
 let need = vector(3)
 let half_lsb = vector(3)
