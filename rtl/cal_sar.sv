@@ -1,13 +1,12 @@
 `timescale 1ns/1ps
 
-// Bias calibration by successive approximation on the 5-bit DAC code.
-// After the synchronised reset release we wait a few cycles for the bias line,
-// then try each bit from the MSB, holding it for CYCLES_PER_BIT cycles and
-// keeping it when the comparator says the replica is still below the reference.
-// After the last decision the half unit is switched on, and one cycle later
-// cal_done rises and the comparator clock stops. range_end rises with the half
-// unit when every trial was rejected or every trial kept (code 0 or 31), because
-// the reference may then lie beyond that end of the DAC range.
+// Bias calibration by successive approximation on the 5-bit DAC code. After the
+// synchronised reset release and a short hold-off, each bit from the MSB is held for
+// CYCLES_PER_BIT cycles and kept when the comparator says the replica is still below
+// the reference. The half unit then goes on for one more comparison, and range_end is
+// set if the code is 31 and the replica is still below, or 0 and still above, because
+// the reference then lies beyond that end of the DAC range. cal_done rises with that
+// decision, the comparator clock stops, and a reset clears every output at once.
 module cal_sar #(
     parameter int CYCLES_PER_BIT = 4,
     parameter int HOLD_OFF_CYCLES = 4
@@ -29,7 +28,7 @@ module cal_sar #(
     typedef enum logic [1:0] {
         HOLD_OFF,
         SEARCH,
-        FINISH,
+        CHECK,
         DONE
     } state_t;
 
@@ -77,10 +76,9 @@ module cal_sar #(
                     if (timer == TIMER_WIDTH'(CYCLES_PER_BIT - 1)) begin
                         timer <= '0;
                         if (trial[0]) begin
-                            code      <= kept;
-                            half      <= 1'b1;
-                            range_end <= (kept == 5'b00000) || (kept == 5'b11111);
-                            state     <= FINISH;
+                            code  <= kept;
+                            half  <= 1'b1;
+                            state <= CHECK;
                         end else begin
                             code  <= kept | (trial >> 1);
                             trial <= trial >> 1;
@@ -90,9 +88,15 @@ module cal_sar #(
                     end
                 end
 
-                FINISH: begin
-                    cal_done <= 1'b1;
-                    state    <= DONE;
+                // last comparison, with the half unit on
+                CHECK: begin
+                    if (timer == TIMER_WIDTH'(CYCLES_PER_BIT - 1)) begin
+                        range_end <= (code == 5'b11111 && dec) || (code == 5'b00000 && !dec);
+                        cal_done  <= 1'b1;
+                        state     <= DONE;
+                    end else begin
+                        timer <= timer + 1'b1;
+                    end
                 end
 
                 default: ;
@@ -109,7 +113,7 @@ module cal_sar #(
 
     always_latch begin
         if (!rst_sync_n)  enable_latched = 1'b0;
-        else if (clk)     enable_latched = (state == SEARCH);
+        else if (clk)     enable_latched = (state == SEARCH) || (state == CHECK);
     end
 
     assign cmp_clk = ~clk & enable_latched;

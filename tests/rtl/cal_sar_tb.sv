@@ -8,7 +8,7 @@ module cal_sar_tb;
     parameter int SEED = 1;
 
     localparam real PERIOD = 20.0;
-    localparam int EXPECTED_CYCLES = 2 + HOLD_OFF_CYCLES + 5 * CYCLES_PER_BIT + 1;
+    localparam int EXPECTED_CYCLES = 2 + HOLD_OFF_CYCLES + 6 * CYCLES_PER_BIT;
     localparam int TIMEOUT_CYCLES = EXPECTED_CYCLES + 20;
 
     // The comparator sees the code three quarters of a bit late, like a slow bias line.
@@ -40,14 +40,14 @@ module cal_sar_tb;
     always #(PERIOD / 2) clk = ~clk;
 
     // behavioural comparator
-    // The reference sits half an LSB above a whole code, so there are no ties.
-    // A target outside 0 to 31 puts it beyond an end of the range.
-    int         reference_half_units = 0;
-    logic [4:0] settled_code = 5'b00000;
+    // DAC level and reference are counted in quarter units. The reference is odd,
+    // a quarter unit from a code or from a code with the half unit, so there are no ties.
+    int reference_quarters = 0;
+    int settled_level = 0;
 
-    always @(code) settled_code <= #(SETTLE) code;
+    always @(code or half) settled_level <= #(SETTLE) 4 * int'(code) + 2 * int'(half);
 
-    always @(posedge cmp_clk) dec <= (2 * int'(settled_code) < reference_half_units);
+    always @(posedge cmp_clk) dec <= (settled_level < reference_quarters);
 
     // monitors
     int   errors = 0;
@@ -67,7 +67,7 @@ module cal_sar_tb;
             #1;
             if (half && half_edge < 0) half_edge = edges_since_release;
             if (cal_done && done_edge < 0) done_edge = edges_since_release;
-            if (range_end && !half) range_end_early++;
+            if (range_end && !cal_done) range_end_early++;
         end
     end
 
@@ -95,20 +95,33 @@ module cal_sar_tb;
         end
     end
 
+    task automatic check_cleared(input string when);
+        if (code !== 5'b00000 || half !== 1'b0 || cal_done !== 1'b0 || cmp_clk !== 1'b0
+            || range_end !== 1'b0) begin
+            $display("  outputs not cleared %s: %b %b %b %b %b",
+                     when, code, half, cal_done, cmp_clk, range_end);
+            errors++;
+        end
+    endtask
+
     // one calibration from a release at a random clock phase
-    task automatic run_case(input int target, input int abort_cycle, output bit ok);
+    // The reference is given in quarter units and must be odd.
+    task automatic run_case(input int reference, input int abort_cycle, output bit ok);
         int  errors_before;
         int  expected_code;
         bit  expected_end;
         real phase;
 
         errors_before = errors;
-        expected_code = target < 0 ? 0 : (target > 31 ? 31 : target);
-        expected_end = (expected_code == 0) || (expected_code == 31);
-        reference_half_units = 2 * target + 1;
+        expected_code = reference < 0 ? 0 : (reference / 4 > 31 ? 31 : reference / 4);
+        expected_end = (expected_code == 31 && reference > 4 * 31 + 2)
+                    || (expected_code == 0 && reference < 2);
+        reference_quarters = reference;
 
+        // Outputs of the last case must clear within a nanosecond, without a clock edge.
         rst_n = 1'b0;
         #1;
+        if (checking_unknown) check_cleared("at once by reset");
         checking_unknown = 1'b1;
         phase = 1.0 + ($urandom % 1800) / 100.0;
         @(posedge clk);
@@ -120,13 +133,10 @@ module cal_sar_tb;
             repeat (abort_cycle) @(posedge clk);
             #(phase);
             rst_n = 1'b0;
+            #1;
+            check_cleared("at once by a reset during the search");
             #(PERIOD * (1 + $urandom % 3));
-            if (code !== 5'b00000 || half !== 1'b0 || cal_done !== 1'b0 || cmp_clk !== 1'b0
-                || range_end !== 1'b0) begin
-                $display("  outputs not cleared by reset: %b %b %b %b %b",
-                         code, half, cal_done, cmp_clk, range_end);
-                errors++;
-            end
+            check_cleared("by reset");
             @(posedge clk);
             #(phase);
         end
@@ -148,12 +158,14 @@ module cal_sar_tb;
             $display("  cal_done after %0d cycles, expected %0d", done_edge, EXPECTED_CYCLES);
             errors++;
         end
-        if (half_edge != EXPECTED_CYCLES - 1) begin
-            $display("  half rose after %0d cycles, expected %0d", half_edge, EXPECTED_CYCLES - 1);
+        if (half_edge != EXPECTED_CYCLES - CYCLES_PER_BIT) begin
+            $display("  half rose after %0d cycles, expected %0d", half_edge,
+                     EXPECTED_CYCLES - CYCLES_PER_BIT);
             errors++;
         end
         if (code !== expected_code[4:0]) begin
-            $display("  final code %0d, expected %0d", code, expected_code);
+            $display("  final code %0d, expected %0d for %0d quarter units",
+                     code, expected_code, reference);
             errors++;
         end
         if (range_end !== expected_end) begin
@@ -161,12 +173,12 @@ module cal_sar_tb;
             errors++;
         end
         if (range_end_early != 0) begin
-            $display("  range_end rose before the half unit");
+            $display("  range_end rose before cal_done");
             errors++;
         end
-        if (strobes != 5 * CYCLES_PER_BIT || strobes_after_done != 0) begin
+        if (strobes != 6 * CYCLES_PER_BIT || strobes_after_done != 0) begin
             $display("  %0d comparator strobes (%0d after cal_done), expected %0d",
-                     strobes, strobes_after_done, 5 * CYCLES_PER_BIT);
+                     strobes, strobes_after_done, 6 * CYCLES_PER_BIT);
             errors++;
         end
 
@@ -176,9 +188,18 @@ module cal_sar_tb;
     int passed = 0;
     int failed = 0;
 
+    task automatic tally(input bit ok, input string name);
+        if (ok) passed++;
+        else begin
+            failed++;
+            $display("FAIL %s", name);
+        end
+    endtask
+
     initial begin
         bit ok;
         int target;
+        int reference;
         int abort_cycle;
         int seed_state;
 
@@ -188,25 +209,38 @@ module cal_sar_tb;
 
         // every code once, and references beyond either end
         for (int index = -3; index < 35; index++) begin
-            run_case(index, 0, ok);
-            if (ok) passed++;
-            else begin
-                failed++;
-                $display("FAIL directed code %0d", index);
-            end
+            run_case(4 * index + 1, 0, ok);
+            tally(ok, $sformatf("directed code %0d", index));
         end
+
+        // either end of the range, just inside and just beyond the half unit
+        run_case(4 * 31 + 1, 0, ok);
+        tally(ok, "code 31 with the need inside the top, no flag");
+        run_case(4 * 31 + 3, 0, ok);
+        tally(ok, "code 31 with the need beyond the top, flag");
+        run_case(4 * 0 + 3, 0, ok);
+        tally(ok, "code 0 with the need inside the bottom, no flag");
+        run_case(4 * 0 + 1, 0, ok);
+        tally(ok, "code 0 with the need beyond the bottom, flag");
+
+        // a flagged run, then a reset in the middle of the next search
+        run_case(4 * 40 + 1, 0, ok);
+        tally(ok, "overflow before a reset during the search");
+        if (range_end !== 1'b1) begin
+            $display("  range_end %b after the overflow", range_end);
+            tally(1'b0, "flag set before the reset during the search");
+        end
+        run_case(4 * 12 + 3, 2 + HOLD_OFF_CYCLES + 2 * CYCLES_PER_BIT + 1, ok);
+        tally(ok, "code 12 after the flagged run and a reset during its search");
 
         // random references, every third one reset during its search
         for (int index = 0; index < RANDOM_CASES; index++) begin
             target = int'($urandom % 36) - 2;
+            reference = 4 * target + (($urandom % 2) ? 3 : 1);
             abort_cycle = (index % 3 == 0) ? 3 + $urandom % (EXPECTED_CYCLES - 4) : 0;
-            run_case(target, abort_cycle, ok);
-            if (ok) passed++;
-            else begin
-                failed++;
-                $display("FAIL random case %0d, code %0d, reset after %0d cycles",
-                         index, target, abort_cycle);
-            end
+            run_case(reference, abort_cycle, ok);
+            tally(ok, $sformatf("random case %0d, %0d quarter units, reset after %0d cycles",
+                                index, reference, abort_cycle));
         end
 
         $display("cal_sar CYCLES_PER_BIT=%0d HOLD_OFF_CYCLES=%0d", CYCLES_PER_BIT, HOLD_OFF_CYCLES);
