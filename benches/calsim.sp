@@ -33,7 +33,7 @@ ciref iref 0 10p
 * replica read-out: after cal_done a meter holds cs at the decision voltage
 vhold hold_src 0 {0.65*vdd}
 shold hold_src iref hold_on 0 hold_switch
-vhold_on hold_on 0 pwl(0 0 1.635u 0 1.63501u 1)
+vhold_on hold_on 0 pwl(0 0 1.695u 0 1.69501u 1)
 .model hold_switch sw vt=0.5 vh=0.1 ron=0.01 roff=1e12
 
 * 3 ns burst at 60 GHz, 2 mV open-circuit through 50 ohm, at the end of the run
@@ -46,11 +46,11 @@ vrf rf_src 0 pwl(
 + 7.3529p 0.72248m 7.8431p 0.36750m 8.3333p 0.00000m 8.8235p -0.36750m 9.3137p -0.72248m
 + 9.8039p -1.05286m 10.2941p -1.34739m 10.7843p -1.59603m 11.2745p -1.79033m 11.7647p -1.92365m
 + 12.2549p -1.99147m 12.7451p -1.99147m 13.2353p -1.92365m 13.7255p -1.79033m 14.2157p -1.59603m
-+ 14.7059p -1.34739m 15.1961p -1.05286m 15.6863p -0.72248m 16.1765p -0.36750m 16.6667p -0.00000m) r=0 td=1.665u
++ 14.7059p -1.34739m 15.1961p -1.05286m 15.6863p -0.72248m 16.1765p -0.36750m 16.6667p -0.00000m) r=0 td=1.725u
 rrf rf_src rf_in 50
 rload rf_out 0 50
 
-.tran 20p 1.668u 0 100p
+.tran 20p 1.728u 0 100p
 
 .control
 set num_threads=1
@@ -68,36 +68,36 @@ let cal_cycles = floor((t_done - t_edge) / 20n + 0.5) + 1
 echo "cal_cycles = $&cal_cycles"
 
 * final code
-meas tran b4 find v(code4) at=1.64u
-meas tran b3 find v(code3) at=1.64u
-meas tran b2 find v(code2) at=1.64u
-meas tran b1 find v(code1) at=1.64u
-meas tran b0 find v(code0) at=1.64u
-meas tran bh find v(half) at=1.64u
+meas tran b4 find v(code4) at=1.70u
+meas tran b3 find v(code3) at=1.70u
+meas tran b2 find v(code2) at=1.70u
+meas tran b1 find v(code1) at=1.70u
+meas tran b0 find v(code0) at=1.70u
+meas tran bh find v(half) at=1.70u
 let code = 16*(b4 gt vmid) + 8*(b3 gt vmid) + 4*(b2 gt vmid) + 2*(b1 gt vmid) + (b0 gt vmid)
 let half_on = bh gt vmid
 echo "code = $&code"
 echo "half_on = $&half_on"
 
 * a code at either end of the range may not have reached the reference
-meas tran end_level find v(range_end) at=1.64u
+meas tran end_level find v(range_end) at=1.70u
 let range_end = end_level gt vmid
 echo "range_end = $&range_end"
 
 * analog supply power after cal_done
-meas tran ivdda avg i(vdda) from=1.64u to=1.66u
+meas tran ivdda avg i(vdda) from=1.70u to=1.72u
 let power = -ivdda * vs * 1000
 echo "power_mw = $&power"
 
 * 60 GHz gain over the last nanosecond of the burst
-meas tran vout_rms rms v(rf_out) from=1.667u to=1.668u
-meas tran vsrc_rms rms v(rf_src) from=1.667u to=1.668u
+meas tran vout_rms rms v(rf_out) from=1.727u to=1.728u
+meas tran vsrc_rms rms v(rf_src) from=1.727u to=1.728u
 let gain = 20*log10(2*vout_rms/vsrc_rms)
 echo "gain_db = $&gain"
 
 * replica at the decision voltage against the reference
-meas tran iref_read avg i(viref) from=1.655u to=1.66u
-meas tran ihold_read avg i(vhold) from=1.655u to=1.66u
+meas tran iref_read avg i(viref) from=1.715u to=1.72u
+meas tran ihold_read avg i(vhold) from=1.715u to=1.72u
 let replica = iref_read - ihold_read
 let error = 100*abs(replica - iref_read)/iref_read
 let iref_ma = iref_read*1000
