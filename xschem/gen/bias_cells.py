@@ -39,7 +39,7 @@ symbol(f"{OUT}/bias_mirror.sym", "bias_mirror", [("nb", "inout")],
 
 # bias_dac
 unit_w, unit_l = 36, "0.5e-6"
-base_units = 15
+base_units = 16
 bits = [("4", 16), ("3", 8), ("2", 4), ("1", 2), ("0", 1)]
 dac = [
     ("Reference: ratio N = 8, PTAT dVbe/R2 plus CTAT Vbe/R1 forced by the OTA, about 11.5 uA a branch",
@@ -66,7 +66,7 @@ dac = [
            mos(N, f"MIN{b}", "0.5e-6", "0.13e-6", 1, f"cb{b}", f"code{b}", "vss", "vss")] for b, _ in bits], []) +
      [mos(P, "MIPH", "1e-6", "0.13e-6", 1, "hb", "half", "vdda", "vdda"),
       mos(N, "MINH", "0.5e-6", "0.13e-6", 1, "hb", "half", "vss", "vss")]),
-    ("Current bits, one PMOS of 36u/0.5u per unit (moderate inversion, 58 uA at slow_cold, saturated at 0.15 V). The 15 always-on units and the 31 of the bits span 1 to 3.07, which holds the code that the replica needs at every corner with a Qb to Qr area ratio of 1 +- 3 sigma. Each bit is steered to out or to the dump diode QD, which sits near the Vbe of out, so the gate line sees almost no kick. Switches are 15u/0.13u per unit, so every bit drops the same few mV",
+    ("Current bits, one PMOS of 36u/0.5u per unit (moderate inversion, 58 uA at slow_cold, saturated at 0.15 V). The 16 always-on units and the 31 of the bits span 1 to 2.94, which holds the code that the replica needs at every corner with the Qb to Qr area ratio at its 3 sigma points (0.737 and 1.358). Each bit is steered to out or to the dump diode QD, which sits near the Vbe of out, so the gate line sees almost no kick. Switches are 15u/0.13u per unit, so every bit drops the same few mV",
      [mos(P, "MBASE", f"{base_units * unit_w}e-6", unit_l, base_units * 6, "xb", "pg", "vdda", "vdda"),
       mos(P, "SBASE", f"{base_units * 15}e-6", "0.13e-6", base_units * 2, "out", "vss", "xb", "vdda")] +
      sum([[mos(P, f"MU{b}", f"{k * unit_w}e-6", unit_l, k * 6, f"x{b}", "pg", "vdda", "vdda"),
