@@ -34,9 +34,9 @@ vics cs_src cs 0
 .control
 set num_threads=1
 
-* Code 16 is 31 units, 1.9 mA at slow_cold. A current that ends below
+* Code 16 is 32 units, 2.0 mA at slow_cold. A current that ends below
 * 80% of that is a reference that did not start.
-let i_design = 1.9e-3
+let i_design = 2.0e-3
 let worst = 0
 
 foreach ramp 10e-9 5e-6
