@@ -180,26 +180,59 @@ The slow ramp is 5 us rather than 10 us. The DAC current follows vdda while vdda
 DAC range
 ---------
 
-The DAC has 36 always-on units and binary bits of 1 to 16 units, so it spans 36 to 67 units (1.86 to 1). The unit current comes from a local reference that sums a PTAT and a CTAT current, and it is about 40 uA at slow_cold. The table gives the code, with the half unit off, at which Qr carries 2.0 mA with cs held at 0.65 vdda. Fractional codes are interpolated between the two codes that bracket 2.0 mA, and the ratio column is the area of Qb over that of Qr (plus and minus 3 sigma for two instances each is 1.3 and 0.7).
+The DAC has 16 always-on units of 36u/0.5u, binary bits of 1 to 16 units and a half unit, so it spans 16 to 47.5 units, a range of 2.97 to 1. The table gives the code, with the half unit off, at which Qr carries 2.0 mA with cs held at 0.65 vdda. It comes from ``signoff sim ... dac_range --corner C`` on the extracted core, which interpolates between the two codes that bracket 2.0 mA. The ratio is the summed area of the two Qb instances over that of the two Qr instances.
 
-============  =====  ===================  ===================
-corner        ratio  code needed          units (36 + code)
-============  =====  ===================  ===================
-typ           1.0    9.0                  45.0
-slow_cold     1.0    14.4                 50.4
-slow_hot      1.0    14.2                 50.2
-fast_cold     1.0    3.4                  39.4
-slow_cold     1.3    28.6                 64.6
-slow_cold     0.7    below 0              below 36
-typ           1.3    21.9                 57.9
-typ           0.7    below 0              below 36
-slow_hot      1.3    29.1                 65.1
-slow_hot      0.7    0.7                  36.7
-fast_cold     1.3    15.0                 51.0
-fast_cold     0.7    below 0              below 36
-============  =====  ===================  ===================
+.. list-table::
+   :header-rows: 1
 
-The nominal code at slow_cold needs 50.4 units, 2% below the middle of the range, and the +3 sigma ratio leaves 2.4 units at the top. The range does not reach the -3 sigma ratio at typ, slow_cold and fast_cold. A small Qb makes Qr carry 1/0.7 = 1.43 times its current, more than the 1.3 that the range was sized for. At slow_cold code 0 then gives 2.009 mA, 0.45% high and inside the error budget, but at typ and fast_cold code 0 gives 2.25 and 2.58 mA (12% and 29% high). This stands in signoff/pending. The table comes from ngspice operating points at all 32 codes on the schematic netlists of bias_dac and bias_mirror, with bare npn13G2 devices in place of the gain stages and the area ratio set by scaling Qb's area in a copy of the kit's model outside the repository. It was made before Q1 moved to four emitters and has not been rerun since.
+   * - corner
+     - code at ratio 0.737
+     - code at ratio 1
+     - code at ratio 1.358
+     - half LSB (%)
+   * - typ
+     - 6.34
+     - 14.03
+     - 24.29
+     - 2.15
+   * - slow_cold
+     - 9.11
+     - 17.63
+     - 28.93
+     - 1.78
+   * - slow_hot
+     - 9.75
+     - 18.20
+     - 29.26
+     - 1.81
+   * - fast_cold
+     - 3.46
+     - 10.29
+     - 19.49
+     - 2.51
+   * - fast_hot_low
+     - 4.19
+     - 11.21
+     - 20.62
+     - 2.36
+   * - fast_cold_wcs
+     - 7.97
+     - 16.37
+     - 27.66
+     - 2.04
+   * - slow_cold_bcs
+     - 2.58
+     - 8.93
+     - 17.38
+     - 2.35
+
+The tightest ends are 1.74 codes at the top (slow_hot) and 2.58 codes at the bottom (slow_cold_bcs). Our rows ask for at least 1 code at each end and a half LSB of at most 3%.
+
+The two ratios are the 0.135% and 99.865% points of the area ratio, not 1 - 3 sigma and 1 + 3 sigma. The kit draws the area of every npn13G2 instance as agauss(1, 0.1), whatever its Nx, so Qb's mean area A and Qr's mean area B are each normal with a sigma of 0.1/sqrt(2). A ratio of two such variables is skewed upward. Because B is negative with a probability below 1e-40, P(A/B <= r) equals P(A - rB <= 0), and A - rB is normal, so the quantile at z = -3 or +3 solves (r - 1)^2 = z^2 (sigma_A^2 + r^2 sigma_B^2). dac_range.py solves this for the instance counts that it finds in the netlist and writes the two ratios into the deck. For two instances each they are 0.7365 and 1.3577, and tests/test_dac_range.py holds the formula to a fixed-seed draw of two million samples.
+
+With 15 always-on units the 1.358 ratio needed code 30.26 at slow_hot and left 0.74 codes at the top, so one unit moved into the always-on group. This costs one code at the bottom, where slow_cold_bcs went from 3.58 to 2.58 codes. The half LSB does not change, because the unit current stays the same.
+
+After the last bit, cal_sar switches the half unit on and takes one more comparison of four cycles, so cal_done comes 30 cycles after reset release. range_end is set only if the code is 31 and the replica is still below the reference, or the code is 0 and the replica is still above. A need of 47.2 units ends at code 31 with the half unit (47.5 units, 0.6% high) and leaves the flag low, while a need of 47.8 units sets it. A reset clears the flag together with the code. In ``signoff sim ... calsim`` the typ corner ends at code 14 with a replica error of 1.36% and slow_hot at code 17 with 0.85%, both with range_end low.
 
 Design failures
 ---------------
@@ -238,3 +271,9 @@ Transient gain 0.5 dB low
 
 Testbench traps
    ngspice takes ``>`` in a control-block expression as an output redirect, so calsim's code arithmetic uses ``gt``. ngspice 45 adds tnom to a resistor's instance temperature in its noise, so the 290 K source resistor is written with temp=-10.15 and sp checks its noise temperature before it prints nf_db. A port source of ``.sp`` makes no noise, so sp turns it into a short and uses the resistor for ``.noise``.
+
+DAC range held to a symmetric ratio
+   The range was sized for a Qb to Qr ratio of 0.7 to 1.3, but a ratio of two summed areas is skewed upward and its 99.865% point is 1.358. There slow_hot kept only 0.74 codes at the top. dac_range now imposes the true quantiles, and a sixteenth always-on unit moved the range up.
+
+range_end on legitimate end codes
+   The flag rose whenever the search ended at code 0 or 31, so a part whose need lay within the half unit of either end failed the cal_range_end row. One more comparison with the half unit on now sets the flag only if the replica is still on the wrong side.
