@@ -232,7 +232,7 @@ The two ratios are the 0.135% and 99.865% points of the area ratio, not 1 - 3 si
 
 With 15 always-on units the 1.358 ratio needed code 30.26 at slow_hot and left 0.74 codes at the top, so one unit moved into the always-on group. This costs one code at the bottom, where slow_cold_bcs went from 3.58 to 2.58 codes. The half LSB does not change, because the unit current stays the same.
 
-After the last bit, cal_sar switches the half unit on and takes one more comparison of four cycles, so cal_done comes 30 cycles after reset release. range_end is set only if the code is 31 and the replica is still below the reference, or the code is 0 and the replica is still above. A need of 47.2 units ends at code 31 with the half unit (47.5 units, 0.6% high) and leaves the flag low, while a need of 47.8 units sets it. A reset clears the flag together with the code. In ``signoff sim ... calsim`` the typ corner ends at code 14 with a replica error of 1.36% and slow_hot at code 17 with 0.85%, both with range_end low.
+After the last bit, cal_sar switches the half unit on and takes one more comparison of four cycles, so cal_done comes 30 cycles after reset release. range_end is set only if the code is 31 and the replica is still below the reference, or the code is 0 and the replica is still above. A need of 47.2 units ends at code 31 with the half unit (47.5 units, 0.6% high) and leaves the flag low, while a need of 47.8 units sets it. A reset clears the flag together with the code. In ``signoff sim ... calsim`` the typ corner ends at code 14 with a replica error of 1.36% and slow_hot at code 17 with 0.85%, both with range_end low. Over the 20 mismatch samples of ``make mc`` at slow_cold the code lies between 10 and 27, the replica error between 0.018% and 1.08%, and range_end stays low.
 
 Design failures
 ---------------

@@ -65,12 +65,12 @@ Typical is tt, 1.20 V, 27 C. The figures are those of the CI run of `signoff run
 | largest abs(delta), 1 to 120 GHz | 0.59 | below 1 | extracted | sp |
 | S21 of the core alone between its transformers | 16.43 dB | at least 10 dB | extracted | core |
 | gain of the whole circuit after calibration | 16.37 dB | at least 10 dB | extracted core, schematic DAC and comparator | calsim |
-| cycles from reset release to cal_done | 27 | at most 40 | as calsim | calsim |
-| analog supply power after calibration | 11.74 mW | at most 22 mW | as calsim | calsim |
-| replica current error after calibration | 1.43% (1.09% worst of 20 samples at slow_cold) | at most 5% in 20 samples at slow_cold | as calsim | calsim |
+| cycles from reset release to cal_done | 30 | at most 40 | as calsim | calsim |
+| analog supply power after calibration | 11.83 mW | at most 22 mW | as calsim | calsim |
+| replica current error after calibration | 1.36% (1.08% worst of 20 samples at slow_cold) | at most 5% in 20 samples at slow_cold | as calsim | calsim |
 | reference start-up | 82 ns | at most 1000 ns | as calsim | startup |
 | overshoot on the MSB trial step | 2.20 % | at most 10% | as calsim | bias_step |
-| codes to spare at plus and minus 3 sigma of the Qb to Qr ratio | 6.3 low, 7.3 high | at least 1 (our own) | as calsim | dac_range |
+| codes to spare at the 3 sigma points of the Qb to Qr ratio (0.737 and 1.358) | 6.3 low, 6.7 high (2.6 low at slow_cold_bcs, 1.7 high at slow_hot) | at least 1 (our own) | as calsim | dac_range |
 | core area | 25,058 um2 (119.4 um by 209.9 um) | | layout | lna_core.toml |
 
 ## Ports
