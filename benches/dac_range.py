@@ -19,7 +19,8 @@ def ratio_quantile(probability, bias_count, replica_count, sigma=AREA_SIGMA):
     """Quantile of the Qb to Qr area ratio, each side the sum of its instances' areas.
 
     With A and B the mean areas of Qb and Qr, P(A/B <= r) = P(A - rB <= 0) as long as B > 0,
-    and B <= 0 lies over 14 sigma away, so the quantile solves (r - 1)**2 = z**2 * (sa**2 + r**2 * sb**2).
+    and B <= 0 lies 10 sigma or more away. A - rB is normal, so the quantile solves
+    (r - 1)**2 = z**2 * (var(A) + r**2 * var(B)).
     """
     z = NormalDist().inv_cdf(probability)
     bias_var = sigma**2 / bias_count
