@@ -90,11 +90,11 @@ A review of the first circuit ran its benches at crossings of the specification'
      - Covered by
    * - Fast transistors with wcs passives, 1.32 V, 0 C: smallest K 0.65, abs(delta) 0.84, S11 -7.8 dB. Q2's input and Miller capacitance put the low peak of the flipped interstage near 39 GHz, where fast devices and high-resistance feedback regenerate.
      - high
-     - Q2 at two emitters moves the peak to about 48 GHz, and an emitter line in stage 1 replaces its resistive shunt feedback. K is now 1.22 at that crossing on the extracted core.
+     - Q2 at two emitters moves the peak to about 48 GHz, and an emitter line in stage 1 replaces its resistive shunt feedback. K is 1.24 at that crossing on the extracted core, after the damping that the skin-effect windings called for (next table).
      - sp ``k_min`` and ``delta_max`` at fast_cold_wcs and at every other corner.
    * - S21 spans 11.1 to 21.9 dB over the corners, and the gain at typical and fast comes from feedback through Cbc near the edge of stability.
      - high
-     - Partly fixed. With the degenerated stage 1 the smallest K over all seven corners rose from 0.65 to 1.22, and the spread fell to about 8.5 dB. The rest is the device itself: its maximum stable gain at 60 GHz spans about 6.4 dB over two stages between slow_hot and fast_cold at one current density. The 6 dB aim is not met (design notes, RF chain).
+     - Partly fixed. With the degenerated stage 1 the smallest K over all seven corners rose from 0.65 to 1.24, and the spread fell to 8.3 dB. The rest is the device itself: its maximum stable gain at 60 GHz spans about 6.4 dB over two stages between slow_hot and fast_cold at one current density. The 6 dB aim is not met (design notes, RF chain).
      - sp ``s21_db`` and ``k_min`` at all seven corners.
    * - Winding resistance raised by the DC coefficient of aluminium (0.4 % per K), although at 60 GHz the current flows in a skin about 0.35 um deep, so the resistance goes as the square root of resistivity.
      - medium
@@ -102,7 +102,7 @@ A review of the first circuit ran its benches at crossings of the specification'
      - The insertion-loss tests at 27 C, and the 0, 27 and 85 C table in doc/transformers.rst.
    * - Slow transistors with bcs passives, 1.08 V, 0 C: calibration ends at code 1, because the unit current follows the rppd sheet resistance. With a -3 sigma Qb to Qr ratio the code runs off the bottom at typ and fast_cold, and cal_done still rises. The range table came from a deck outside the repository.
      - high
-     - The DAC now has 15 always-on units of 36u, so it spans 15 to 46 units (3.07 to 1), and every corner keeps at least 2.4 codes at each end at plus and minus 3 sigma. The range table is the committed bench dac_range. cal_sar raises ``range_end`` when the search ends at code 0 or 31.
+     - The DAC now has 16 always-on units of 36u, so it spans 16 to 47.5 units (2.97 to 1), and every corner keeps at least 1.7 codes at each end at the 3-sigma points of the ratio. The range table is the committed bench dac_range. cal_sar raises ``range_end`` when the search ends at code 0 or 31 with the replica still on the wrong side.
      - dac_range rows ``dac_range_low``, ``dac_range_high`` and ``dac_half_lsb`` at every corner, calsim row ``cal_range_end``, and the range-end cases of the cal_sar testbench.
    * - The stages carry about 10 % more current per emitter than the replica, and nothing prints it.
      - low
@@ -112,3 +112,41 @@ A review of the first circuit ran its benches at crossings of the specification'
      - low
      - python/insertion_loss.py rejects such a file by name.
      - tests/test_insertion_loss.py, cases il_decreasing and il_repeated.
+
+Review of the changed plan
+--------------------------
+
+The degenerated stage 1, Q2 at two emitters and the wider DAC range changed the architecture, so the changed plan was reviewed as the first one was. The review had only the requirement and the changed plan, and worked its cases by hand and in small ngspice decks of its own on the kit's models (a rough two-stage deck that reproduced the plan's K, S21 and abs(delta) at fast_cold_wcs within a few percent). Its cases that showed no fault: the emitter line stays inductive to its quarter wave at about 520 GHz, the unsimulated strap inductance of 2 to 3 pH raises K, the input resistance at the Q1 base is negative only from about 20 to 30 GHz where K stays above 4, the hotter windings cost about 0.2 dB per transformer, the LSB, DNL and sensing add up to at most 3.1 % at the bottom of the range, the mirror and replica have headroom at slow_cold, and the calibration takes fewer than 40 cycles. The local reference's start-up and the SAR logic were not worked, because the plan gave no topology for them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 8 36 24
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The winding resistance of the transformer models is fixed at its 60 GHz value, but under skin effect it falls as sqrt(f) below 60 GHz. K is smallest near 44 GHz, at the low peak of the flipped interstage, and the review's deck gave K 0.81 there at fast_cold_wcs with R scaled as sqrt(f).
+     - high
+     - Each winding is now a DC resistor and four R-L sections, so R follows sqrt(f) from 1 to 120 GHz within 0.6 %, and the 60 GHz figures stay exact. The models alone took K at fast_cold_wcs to 0.72. The stage-2 collector damper went to 2.5 um of rppd behind a 6 um MIM, which brought K back to 1.24 at a cost of about 1 dB of S21 at slow_hot. Note that the non-flipped model cannot hold k 0.91 and Q 5.7 with a passive skin-effect ladder and a small coupling capacitance, so its fit puts 62 fF between the windings, which is doubtful away from 60 GHz (doc/transformers.rst).
+     - sp ``k_min`` at all seven corners.
+   * - Q1 and Q2 are single instances outside the calibration. With the kit's 10 % area sigma a stage can run 30 % below the replica's current density at 3 sigma, which in the review's deck took K at fast_cold_wcs to 0.98 and cost 1.5 dB of S21 at slow_hot. Only calsim had a mismatch run.
+     - medium
+     - Not fixed. Two rows of our own now run sp over 20 mismatch samples, and both fail: K down to 0.757 at fast_cold_wcs and S21 down to 9.11 dB at slow_hot. Q1 and Q2 split into Nx=1 instances did not help (worst K 0.78 to 0.80), and the extraction merges parallel instances anyway. Damping for K and gain at slow_hot pull against each other while the stage currents are uncalibrated, so the fix belongs to the bias architecture. Both rows stand in signoff/pending.
+     - sp rows ``rollett_k_mismatch`` (fast_cold_wcs) and ``s21_mismatch`` (slow_hot), 20 samples each.
+   * - The Qb to Qr ratio of two summed areas is skewed, so its 3-sigma points are 0.737 and 1.358, not 0.7 and 1.3. At 1.358 slow_hot kept only 0.74 codes at the top.
+     - medium
+     - dac_range imposes the true quantiles, computed in closed form and held to a fixed-seed draw by a test. The DAC went to 16 always-on units, which leaves at least 1.7 codes at every end and corner.
+     - dac_range rows at all seven corners, tests/test_dac_range.py.
+   * - The DAC unit runs with about 137 mV across it at slow_cold and delivers 16 % less than a reference branch at a higher drain voltage, which by hand would leave the range short at the top.
+     - medium
+     - No change to the circuit. The range bench measures the needed code with the transistor DAC at its real output voltage and the real mirror, so the unit's drain-voltage dependence is in its table. At slow_cold the 1.358 ratio needs code 28.9, with 2.1 codes to spare.
+     - dac_range at slow_cold and slow_hot.
+   * - range_end rose at every final code of 0 or 31, so a part whose need lay within the half unit of an end failed, and the flag's reset was not defined.
+     - medium
+     - One more comparison with the half unit on sets the flag only if the replica is still on the wrong side (30 cycles in all). The flag resets with the code.
+     - The cal_sar testbench (legitimate and real ends, reset in the middle of a search after a flagged run), calsim row ``cal_range_end``.
+   * - CI time rests on parallel runs that the plan did not state.
+     - low
+     - Measured: the whole CI run, with every bench at seven corners, 20 calsim samples and 40 sp samples, the layout, its checks and both faults, took 8 min on 8 cores. signoff runs the benches in parallel, and the spec check of quolna.toml took 448 s of it.
+     - The CI run's log.

@@ -21,57 +21,29 @@ The drawn core (lna_core) holds both gain stages and the bias mirror. The transf
                                                     |  cmp_clk ------> strongarm.clk
                                                clk, rst_n, cal_done
 ```
-                 vdda                        vdda
-                  |                           |
- rf_in ---[T1 non-flipped]---+      +---[T2 flipped]---+      +---[T3 non-flipped]--- rf_out
-                             |      |                  |      |
-                        vb1 -+-(b) Q1 (c)         vb2 -+-(b) Q2 (c)
-                                    |                         |
-                                   vss                       vss
-
- vb1, vb2 <--- bias_mirror (Qb, isolation R, decaps, replica Qr) ---> cs ---+--- iref pin
-                     ^ idac                                                 |
-                 bias_dac <--- code[4:0], half --- cal_sar <--- dec --- strongarm <---+
-                                                    |  cmp_clk ------> strongarm.clk
-                                               clk, rst_n, cal_done
-```
-                 vdda                        vdda
-                  |                           |
- rf_in ---[T1 non-flipped]---+      +---[T2 flipped]---+      +---[T3 non-flipped]--- rf_out
-                             |      |                  |      |
-                        vb1 -+-(b) Q1 (c)         vb2 -+-(b) Q2 (c)
-                                    | e1                      |
-                             [emitter line]                  vss
-                                    |
-                                   vss
-
- vb1, vb2 <--- bias_mirror (Qb, isolation R, decaps, replica Qr) ---> cs ---+--- iref pin
-                     ^ idac                                                 |
-                 bias_dac <--- code[4:0], half --- cal_sar <--- dec --- strongarm <---+
-                                                    |  cmp_clk ------> strongarm.clk
-                                               clk, rst_n, cal_done
-```
 
 ## Results at typical
 
-Typical is tt, 1.20 V, 27 C. The figures are those of the CI run of `signoff run signoff/quolna.toml` and `signoff run signoff/lna_core.toml` on this tree (the run in doc/design_notes.rst). "Extracted" means the drawn core as Magic extracts it (capacitance only) with bias_dac and strongarm from their schematics; "schematic" means xschem netlists with estimated wire loads. The per-corner figures, seven corners in all, are in doc/design_notes.rst. Every row of the specification that has a bench is met at every corner, and the parts not built yet stand in signoff/pending.
+Typical is tt, 1.20 V, 27 C. The figures are those of the CI run of `signoff run signoff/quolna.toml` and `signoff run signoff/lna_core.toml` on this tree (the run in doc/design_notes.rst). "Extracted" means the drawn core as Magic extracts it (capacitance only) with bias_dac and strongarm from their schematics; "schematic" means xschem netlists with estimated wire loads. The per-corner figures, seven corners in all, are in doc/design_notes.rst. Every row of the specification that has a bench is met at every corner at nominal, and the parts not built yet stand in signoff/pending.
 
 | figure | value | specification | netlist | run |
 |---|---|---|---|---|
-| S21 at 60 GHz | 16.47 dB (11.75 dB worst, slow_hot) | at least 10 dB | extracted | sp |
-| noise figure at 60 GHz | 5.18 dB (6.81 dB worst, slow_hot) | at most 7 dB | extracted | sp |
-| largest S11, 57 to 64 GHz | -17.33 dB | at most -7 dB | extracted | sp |
-| smallest Rollett K, 1 to 120 GHz | 2.07 (1.22 worst, fast_cold_wcs) | above 1 | extracted | sp |
-| largest abs(delta), 1 to 120 GHz | 0.59 | below 1 | extracted | sp |
-| S21 of the core alone between its transformers | 16.43 dB | at least 10 dB | extracted | core |
-| gain of the whole circuit after calibration | 16.37 dB | at least 10 dB | extracted core, schematic DAC and comparator | calsim |
+| S21 at 60 GHz | 15.16 dB (10.76 dB worst, slow_hot) | at least 10 dB | extracted | sp |
+| noise figure at 60 GHz | 5.30 dB (6.88 dB worst, slow_hot) | at most 7 dB | extracted | sp |
+| largest S11, 57 to 64 GHz | -16.66 dB (-15.37 dB worst, slow_hot) | at most -7 dB | extracted | sp |
+| smallest Rollett K, 1 to 120 GHz | 2.18 (1.24 worst, fast_cold_wcs) | above 1 | extracted | sp |
+| largest abs(delta), 1 to 120 GHz | 0.91 | below 1 | extracted | sp |
+| S21 of the core alone between its transformers | 15.12 dB (10.74 dB at slow_hot) | at least 10 dB | extracted | core |
+| gain of the whole circuit after calibration | 15.06 dB (10.59 dB worst, slow_hot) | at least 10 dB | extracted core, schematic DAC and comparator | calsim |
 | cycles from reset release to cal_done | 30 | at most 40 | as calsim | calsim |
-| analog supply power after calibration | 11.83 mW | at most 22 mW | as calsim | calsim |
-| replica current error after calibration | 1.36% (1.08% worst of 20 samples at slow_cold) | at most 5% in 20 samples at slow_cold | as calsim | calsim |
-| reference start-up | 82 ns | at most 1000 ns | as calsim | startup |
-| overshoot on the MSB trial step | 2.20 % | at most 10% | as calsim | bias_step |
-| codes to spare at the 3 sigma points of the Qb to Qr ratio (0.737 and 1.358) | 6.3 low, 6.7 high (2.6 low at slow_cold_bcs, 1.7 high at slow_hot) | at least 1 (our own) | as calsim | dac_range |
-| core area | 25,058 um2 (119.4 um by 209.9 um) | | layout | lna_core.toml |
+| analog supply power after calibration | 11.87 mW | at most 22 mW | as calsim | calsim |
+| replica current error after calibration | 1.35% (1.06% worst of 20 samples at slow_cold) | at most 5% in 20 samples at slow_cold | as calsim | calsim |
+| reference start-up | 84 ns (733 ns worst, slow_cold_bcs) | at most 1000 ns | as calsim | startup |
+| overshoot on the MSB trial step | 2.17 % | at most 10% | as calsim | bias_step |
+| codes to spare at the 3-sigma points of the Qb to Qr ratio (0.737 and 1.358) | 6.3 low, 6.7 high (2.6 low at slow_cold_bcs, 1.7 high at slow_hot) | at least 1 (our own) | as calsim | dac_range |
+| core area | 25,422 um2 (119.4 um by 212.9 um) | | layout | lna_core.toml |
+
+Two rows of our own are not met. Over 20 mismatch samples the smallest K at fast_cold_wcs falls to 0.757 and S21 at slow_hot to 9.11 dB, because the gain stages are single instances whose area mismatch the calibration does not see. Both stand in signoff/pending, and doc/design_notes.rst gives the attempts.
 
 ## Ports
 
