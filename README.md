@@ -64,7 +64,7 @@ Two rows of our own are not met. Over 20 mismatch samples the smallest K at fast
 Two commands do all the set-up and the main job:
 
     make typical    # netlists, RTL, then every bench at the typical corner
-    make test       # the insertion-loss, kit-rule and cal_sar tests
+    make test       # the insertion-loss, kit-rule, DAC-range and cal_sar tests
 
 Other targets are `make corners CORNER=slow_cold` (or `CORNER=slow` for both slow corners), `make mc SEEDS=20 CORNER=typ JOBS=3` (mismatch samples of calsim, at slow_cold when no CORNER is given) and `make calsim CORNER=typ`. `make layout` draws the core (build/layout/lna_core.gds, which `make all` builds too), measures two kit rules on it with our own script (`make rules`) and runs `signoff run signoff/lna_core.toml` (DRC, LVS, extraction and the core bench). `make picture` redraws doc/lna_core.png. The targets `model`, `flow` and `datasheet` are not built yet and say so.
 
