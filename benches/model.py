@@ -1,0 +1,331 @@
+#!/usr/bin/env python3
+# Block simulations for quolna_model at the corner, the model in Icarus, and the transistor S21 it is held to
+import math
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "python"))
+
+from model_figures import (ModelBenchError, Z0, chain, fit_rapp, input_1db_point,  # noqa: E402
+                           interpolate, output_impedance, parse_bias, parse_blocks, parse_compression,
+                           parse_figures, parse_noise, parse_sweep, s21_db, y_to_abcd)
+
+BENCHES = os.path.join(ROOT, "benches")
+TOP = os.path.join(ROOT, "spice/quolna.spice")
+PASSIVES = [os.path.join(ROOT, "spice", name)
+            for name in ("xfmr_nonflipped.spice", "xfmr_flipped.spice", "emitter_line.spice")]
+MODEL_SOURCES = [os.path.join(ROOT, "model/quolna_model.sv"), os.path.join(ROOT, "rtl/cal_sar.sv"),
+                 os.path.join(BENCHES, "model_tb.sv")]
+
+REFERENCE = 2.0e-3
+FREQUENCY = 60e9
+EMITTERS = {"replica": 2, "stage1": 4, "stage2": 2}
+CODE_SPAN = 5
+DRIVES = [1e-3, 10e-3, 20e-3, 30e-3, 45e-3, 60e-3, 80e-3, 100e-3, 125e-3, 155e-3, 190e-3]
+SWEEP_START = -45.0
+SWEEP_STEP = 0.5
+SWEEP_POINTS = 81
+
+
+def top_instances():
+    """Instance lines of the quolna subcircuit, by name, as (nodes, model and parameters)."""
+    instances, inside = {}, False
+    for raw in open(TOP).read().splitlines():
+        line = raw.strip()
+        if line.lower().startswith(".subckt quolna "):
+            inside = True
+        elif line.lower().startswith(".ends"):
+            inside = False
+        elif inside and line[:1].lower() == "x":
+            words = line.split()
+            plain = [word for word in words if "=" not in word]
+            instances[words[0].lower()] = (plain[1:-1], words[len(plain) - 1:])
+    return instances
+
+
+def place(instances, name, **nodes):
+    """An instance of the top level with some of its nodes renamed."""
+    if name not in instances:
+        raise ModelBenchError(f"{TOP} has no instance {name}")
+    pins, rest = instances[name]
+    return " ".join([name, *[nodes.get(pin, pin) for pin in pins], *rest])
+
+
+def code_lines(code, half=False):
+    lines = [f"alter vc{bit} dc = {'$&vs' if code >> bit & 1 else 0}" for bit in range(4, -1, -1)]
+    lines.append(f"alter vhalf dc = {'$&vs' if half else 0}")
+    return "\n".join(lines)
+
+
+def source_elements(stage, impedance):
+    """alter lines for the parallel R, L and C that give this source impedance at 60 GHz."""
+    omega = 2 * math.pi * FREQUENCY
+    admittance = 1 / impedance
+    if admittance.real <= 0:
+        raise ModelBenchError(f"stage {stage} would see a source impedance with no real part: {impedance}")
+    capacitance = max(admittance.imag, 0) / omega + 1e-15
+    inductance = 1 / (omega * (omega * capacitance - admittance.imag))
+    return [f"alter rsource{stage} = {1 / admittance.real:.9e}",
+            f"alter lsource{stage} = {inductance:.9e}",
+            f"alter csource{stage} = {capacitance:.9e}"]
+
+
+def noise_setting(setting, code, sources):
+    """Control lines for the noise of both stages at one code, each at its source impedance."""
+    lines = [code_lines(code)]
+    for stage, impedance in sources.items():
+        lines += source_elements(stage, impedance)
+    lines.append("op")
+    for stage, impedance in sources.items():
+        lines += [
+            f"noise v(sense{stage}) vsource{stage} lin 1 60e9 60e9 1",
+            "let gain = onoise_spectrum / inoise_spectrum",
+            f"let kelvin = onoise_rsource{stage}^2 * @rsource{stage}[resistance]"
+            f" / (4 * kboltz * {abs(impedance) ** 2:.9e} * gain^2)",
+            f"let factor = inoise_spectrum^2 / (4 * kboltz * 290 * {impedance.real:.9e})",
+            f'echo "noise {setting} {stage} $&factor $&kelvin"',
+        ]
+    return "\n".join(lines)
+
+
+def write_deck(template, name, replacements, with_stdcells=False):
+    """Our deck from a template: netlist and passives above, the corner's header before .control."""
+    text = open(os.path.join(BENCHES, template)).read()
+    title, body = text.split("\n", 1)
+    for key, value in replacements.items():
+        if key not in body:
+            raise ModelBenchError(f"{template} has no {key}")
+        body = body.replace(key, value)
+    includes = [f'.include "{os.environ["SIGNOFF_NETLIST"]}"', *[f'.include "{path}"' for path in PASSIVES]]
+    if with_stdcells:
+        includes.append(f'.include "{os.environ["PDK_ROOT"]}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"')
+    body = body.replace("\n.control", f'\n.include "{os.environ["SIGNOFF_HEADER"]}"\n\n.control', 1)
+    path = os.path.join(os.environ["SIGNOFF_DIR"], name)
+    with open(path, "w") as out:
+        out.write("\n".join([title, *includes, body]))
+    return path
+
+
+def run(command, name):
+    done = subprocess.run(command, cwd=os.environ["SIGNOFF_DIR"], stdout=subprocess.PIPE,
+                          stderr=subprocess.STDOUT, text=True)
+    with open(os.path.join(os.environ["SIGNOFF_DIR"], f"{name}.log"), "w") as log:
+        log.write(done.stdout)
+    failed = [line for line in done.stdout.splitlines()
+              if re.match(r"\s*(error|fatal)\b", line, re.I)
+              or re.search(r"failed!|simulation\(s\) aborted|Timestep too small|no convergence", line, re.I)]
+    if done.returncode or failed:
+        raise ModelBenchError(f"{name} failed ({done.returncode}): {failed[0] if failed else 'see ' + name + '.log'}")
+    return done.stdout
+
+
+def ngspice(deck, name):
+    return run(["ngspice", "-b", deck], name)
+
+
+def bias_fit(bias):
+    """DAC base, bit and half-unit currents, and replica and stage currents as straight lines in the DAC current."""
+    base = bias["base"][0]
+    bits = [bias[str(bit)][0] - base for bit in range(5)]
+    half = bias["half"][0] - base
+    dac = np.array([values[0] for values in bias.values()])
+    lines = {}
+    for index, name in ((1, "replica"), (2, "stage1"), (3, "stage2")):
+        slope, offset = np.polyfit(dac, [values[index] for values in bias.values()], 1)
+        lines[name] = (slope, offset)
+    return base, bits, half, lines
+
+
+def dac_current(base, bits, half, code, half_on):
+    return base + sum(bits[k] for k in range(5) if code >> k & 1) + (half if half_on else 0.0)
+
+
+def settled_code(base, bits, half, lines, reference=REFERENCE):
+    """The code that cal_sar settles on with these currents, by the same search."""
+    slope, offset = lines["replica"]
+    code = 0
+    for bit in range(4, -1, -1):
+        trial = code | 1 << bit
+        if slope * dac_current(base, bits, half, trial, False) + offset < reference:
+            code = trial
+    return code
+
+
+def main():
+    directory = os.environ["SIGNOFF_DIR"]
+    corner = os.environ["SIGNOFF_CORNER"]
+    temperature = float(os.environ["SIGNOFF_TEMP"])
+    instances = top_instances()
+    bias_blocks = [
+        place(instances, "xline", vss="0"),
+        place(instances, "xdac", nb="dac_out", vss="0"),
+        place(instances, "xcmp", iref="cs", vss="0"),
+    ]
+    core = "\n".join([place(instances, "xcore", iref="cs", vss="0"), *bias_blocks])
+
+    # bias DAC, replica and stage currents, windings as DC shorts
+    deck = write_deck("model_bias.sp", "model_bias.sp", {
+        "@CORE@": "\n".join([place(instances, "xcore", b1="vb1", b2="vb2", iref="cs", vss="0"), *bias_blocks])})
+    bias = parse_bias(ngspice(deck, "model_bias"))
+    base, bits, half, lines = bias_fit(bias)
+    code = settled_code(base, bits, half, lines)
+    code_low = max(0, min(code - 2, 31 - CODE_SPAN))
+    code_high = code_low + CODE_SPAN
+
+    # stage current per emitter against the replica's, at the settled code with the half unit on
+    dac = dac_current(base, bits, half, code, True)
+    replica = lines["replica"][0] * dac + lines["replica"][1]
+    ratios = {stage: (lines[stage][0] * dac + lines[stage][1]) / EMITTERS[stage] / (replica / EMITTERS["replica"])
+              for stage in ("stage1", "stage2")}
+
+    # admittances of the stages at two codes and of the transformers
+    deck = write_deck("model_blocks.sp", "model_blocks.sp", {
+        "@CORE@": core,
+        "@INPUT_TRANSFORMER@": "\n".join([place(instances, "xt1", rf_in="t1_in", b1="t1_out", vb1="0", vss="0"),
+                                          place(instances, "xtrim_in", rf_in="t1_in", vss="0")]),
+        "@INTERSTAGE@": place(instances, "xt2", c1="t2_in", vdda="0", b2="t2_out", vb2="0", vss="0"),
+        "@OUTPUT_TRANSFORMER@": "\n".join([place(instances, "xt3", c2="t3_in", vdda="0", rf_out="t3_out", vss="0"),
+                                           place(instances, "xtrim_out", rf_out="t3_out", vss="0")]),
+        "@CODES_LOW@": code_lines(code_low),
+        "@CODES_HIGH@": code_lines(code_high),
+    })
+    currents, admittances, transformers = parse_blocks(ngspice(deck, "model_blocks"))
+    stages = {(setting, stage): admittances[setting][index:index + 2, index:index + 2]
+              for setting in (0, 1) for stage, index in ((1, 0), (2, 2))}
+    input_chain, interstage_chain, output_chain = [y_to_abcd(y) for y in transformers]
+
+    # source impedance that each stage sees, from 50 ohm through the blocks ahead of it
+    def stage2_source(stage1):
+        return output_impedance(chain(input_chain, y_to_abcd(stage1), interstage_chain), Z0)
+
+    stage1_source = output_impedance(input_chain, Z0)
+    stage_currents = {stage: ratios[stage] * EMITTERS[stage] / EMITTERS["replica"] * replica
+                      for stage in ("stage1", "stage2")}
+    stage1_settled = interpolate(stages[(0, 1)], stages[(1, 1)], currents[0][2], currents[1][2],
+                                 stage_currents["stage1"])
+    stage2_settled = interpolate(stages[(0, 2)], stages[(1, 2)], currents[0][3], currents[1][3],
+                                 stage_currents["stage2"])
+
+    # noise factor of each stage at both codes
+    deck = write_deck("model_noise.sp", "model_noise.sp", {
+        "@CORE@": core,
+        "@SETTING_LOW@": noise_setting(0, code_low, {1: stage1_source, 2: stage2_source(stages[(0, 1)])}),
+        "@SETTING_HIGH@": noise_setting(1, code_high, {1: stage1_source, 2: stage2_source(stages[(1, 1)])}),
+    })
+    noise = parse_noise(ngspice(deck, "model_noise"))
+
+    # compression of the output stage at the settled code
+    deck = write_deck("model_compress.sp", "model_compress.sp", {
+        "@CORE@": "\n".join([
+            place(instances, "xcore", b1="vb1", c1="vdda", iref="cs", vss="0"),
+            *bias_blocks,
+            place(instances, "xt3", vss="0"),
+            place(instances, "xtrim_out", vss="0"),
+        ]),
+        "@SETUP@": "\n".join([code_lines(code, half=True), *source_elements(2, stage2_source(stage1_settled))]),
+        "@DRIVES@": " ".join(f"{drive:g}" for drive in DRIVES),
+    })
+    compression = parse_compression(ngspice(deck, "model_compress"))
+    saturation, smoothness, fit_error = fit_rapp(compression)
+
+    # model parameters
+    parameters = {
+        "DAC_BASE_CURRENT": base,
+        **{f"DAC_BIT{bit}_CURRENT": bits[bit] for bit in range(5)},
+        "DAC_HALF_CURRENT": half,
+        "REPLICA_SLOPE": lines["replica"][0],
+        "REPLICA_OFFSET": lines["replica"][1],
+        "STAGE1_RATIO": ratios["stage1"],
+        "STAGE2_RATIO": ratios["stage2"],
+        "STAGE1_CURRENT_LOW": currents[0][2],
+        "STAGE1_CURRENT_HIGH": currents[1][2],
+        "STAGE2_CURRENT_LOW": currents[0][3],
+        "STAGE2_CURRENT_HIGH": currents[1][3],
+    }
+    named = {"STAGE1_LOW": stages[(0, 1)], "STAGE1_HIGH": stages[(1, 1)],
+             "STAGE2_LOW": stages[(0, 2)], "STAGE2_HIGH": stages[(1, 2)],
+             "INPUT": transformers[0], "INTERSTAGE": transformers[1], "OUTPUT": transformers[2]}
+    for label, matrix in named.items():
+        for row in range(2):
+            for column in range(2):
+                value = matrix[row, column]
+                parameters[f"{label}_Y{row + 1}{column + 1}_RE"] = value.real
+                parameters[f"{label}_Y{row + 1}{column + 1}_IM"] = value.imag
+    parameters.update({
+        "STAGE1_NOISE_FACTOR_LOW": noise[(0, 1)],
+        "STAGE1_NOISE_FACTOR_HIGH": noise[(1, 1)],
+        "STAGE2_NOISE_FACTOR_LOW": noise[(0, 2)],
+        "STAGE2_NOISE_FACTOR_HIGH": noise[(1, 2)],
+        "TEMPERATURE": temperature,
+        "OUTPUT_SATURATION": saturation,
+        "COMPRESSION_SMOOTHNESS": smoothness,
+    })
+    with open(os.path.join(directory, "model_params.svh"), "w") as out:
+        out.write(f"// Generated by benches/model.py from the block simulations at {corner}\n")
+        out.write(",\n".join(f"    .{name}({value:.12e})" for name, value in parameters.items()) + "\n")
+
+    # model in Icarus, a calibration and an input power sweep
+    sweep = [SWEEP_START + SWEEP_STEP * k for k in range(SWEEP_POINTS)]
+    with open(os.path.join(directory, "model_sweep.txt"), "w") as out:
+        out.write("\n".join(f"{math.sqrt(2 * Z0 * 1e-3 * 10 ** (pin / 10)):.12e}" for pin in sweep) + "\n")
+    run(["iverilog", "-g2012", "-Wall", "-I", directory, "-s", "model_tb", "-o", "model_tb.vvp", *MODEL_SOURCES],
+        "model_compile")
+    simulated = run(["vvp", "-n", "model_tb.vvp", f"+reference={REFERENCE:.9e}", "+sweep=model_sweep.txt"],
+                    "model_run")
+    figures = parse_figures(simulated, ["model_cal_done", "model_code", "model_half", "model_range_end",
+                                        "model_replica_ma", "model_s21_db", "model_nf_db"])
+    if figures["model_cal_done"] != 1:
+        raise ModelBenchError("the model's calibration never finished")
+    points = parse_sweep(simulated, len(sweep))
+    ip1db = input_1db_point(points)
+
+    # the same cascade in Python, a check on the model's arithmetic
+    if int(figures["model_code"]) != code:
+        raise ModelBenchError(f"the model settled at code {figures['model_code']:.0f}, the bias fit at {code}")
+    cascade_db = s21_db(chain(input_chain, y_to_abcd(stage1_settled), interstage_chain,
+                              y_to_abcd(stage2_settled), output_chain))
+    if abs(cascade_db - figures["model_s21_db"]) > 0.01:
+        raise ModelBenchError(f"the model's S21 {figures['model_s21_db']:.4f} dB differs from the cascade "
+                              f"in Python {cascade_db:.4f} dB")
+
+    # transistors
+    top = [line for line in open(TOP).read().splitlines() if not line.lower().startswith(".include")]
+    deck = write_deck("model_amp.sp", "model_amp.sp", {"@TOP@": "\n".join(top), "@REFERENCE@": f"{REFERENCE:g}"})
+    transistor = parse_figures(ngspice(deck, "model_amp"),
+                               ["transistor_code", "transistor_replica_ma", "transistor_s21_db", "transistor_nf_db"])
+    error = abs(figures["model_s21_db"] - transistor["transistor_s21_db"])
+
+    with open(os.path.join(directory, "model_points.csv"), "w") as out:
+        out.write("curve,x,y\n")
+        out.write(f"s21_db,model,{figures['model_s21_db']:.4f}\n")
+        out.write(f"s21_db,transistors,{transistor['transistor_s21_db']:.4f}\n")
+        out.writelines(f"compression,{pin:.2f},{pout:.4f}\n" for pin, pout in points)
+
+    print(f"code = {figures['model_code']:.0f}")
+    print(f"transistor_code = {transistor['transistor_code']:.0f}")
+    print(f"replica_ma = {figures['model_replica_ma']:.4f}")
+    print(f"transistor_replica_ma = {transistor['transistor_replica_ma']:.4f}")
+    print(f"stage1_ratio = {ratios['stage1']:.4f}")
+    print(f"stage2_ratio = {ratios['stage2']:.4f}")
+    print(f"dac_unit_ua = {1e6 * bits[0]:.3f}")
+    print(f"output_saturation_v = {saturation:.4f}")
+    print(f"compression_smoothness = {smoothness:.3f}")
+    print(f"compression_fit_error_db = {fit_error:.3f}")
+    print(f"s21_db = {figures['model_s21_db']:.4f}")
+    print(f"transistor_s21_db = {transistor['transistor_s21_db']:.4f}")
+    print(f"s21_error_db = {error:.4f}")
+    print(f"ip1db_dbm = {ip1db:.3f}")
+    print(f"nf_db = {figures['model_nf_db']:.4f}")
+    print(f"transistor_nf_db = {transistor['transistor_nf_db']:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ModelBenchError, OSError, KeyError, ValueError) as failure:
+        sys.exit(f"model: {failure}")
