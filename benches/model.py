@@ -112,11 +112,12 @@ def write_deck(template, name, replacements, with_stdcells=False):
 
 
 def run(command, name):
+    """A tool run in the run folder, its output kept in NAME.log; errors in either stream fail it."""
     done = subprocess.run(command, cwd=os.environ["SIGNOFF_DIR"], stdout=subprocess.PIPE,
-                          stderr=subprocess.STDOUT, text=True)
+                          stderr=subprocess.PIPE, text=True)
     with open(os.path.join(os.environ["SIGNOFF_DIR"], f"{name}.log"), "w") as log:
-        log.write(done.stdout)
-    failed = [line for line in done.stdout.splitlines()
+        log.write(done.stdout + done.stderr)
+    failed = [line for line in (done.stdout + done.stderr).splitlines()
               if re.match(r"\s*(error|fatal)\b", line, re.I)
               or re.search(r"failed!|simulation\(s\) aborted|Timestep too small|no convergence", line, re.I)]
     if done.returncode or failed:
@@ -125,7 +126,7 @@ def run(command, name):
 
 
 def ngspice(deck, name):
-    return run(["ngspice", "-b", deck], name)
+    return run(["stdbuf", "-oL", "ngspice", "-b", deck], name)
 
 
 def bias_fit(bias):
