@@ -91,7 +91,16 @@ mc: all
 calsim: all
 	$(SIGNOFF) sim $(CONFIG) calsim --corner $(CORNER) --samples 0
 
-model flow datasheet:
+# model bench at every corner, then the long records on the model in build/model
+MODEL_CORNERS := typ slow_cold slow_hot fast_cold fast_hot_low fast_cold_wcs slow_cold_bcs
+
+model: all
+	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER) --samples 0 --out build/signoff/model_$(CORNER)
+	for corner in $(filter-out $(CORNER),$(MODEL_CORNERS)); do \
+	  $(SIGNOFF) sim $(CONFIG) model --corner $$corner --samples 0 --out build/signoff/model_$$corner || exit 1; done
+	$(PYTHON) scripts/model_records.py --corner $(CORNER) --corners $(MODEL_CORNERS) --out build/model
+
+flow datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
 
 clean:
