@@ -6,14 +6,15 @@
 // stage's admittances at 60 GHz, which are chained with the transformers' two-ports into
 // the S21 and the Friis noise figure, and a Rapp law compresses the output amplitude.
 module quolna_model #(
-    // Defaults are the block figures at typ; benches/model.py writes every corner's own.
+    // Defaults are the block figures of the model bench at typ, rounded. The bench writes
+    // every corner's own into model_params.svh.
     // bias DAC, replica and stage currents (A)
     parameter real DAC_BASE_CURRENT = 1.0999e-3,
     parameter real DAC_BIT0_CURRENT = 68.03e-6,
     parameter real DAC_BIT1_CURRENT = 136.0e-6,
-    parameter real DAC_BIT2_CURRENT = 271.7e-6,
-    parameter real DAC_BIT3_CURRENT = 542.5e-6,
-    parameter real DAC_BIT4_CURRENT = 1081.1e-6,
+    parameter real DAC_BIT2_CURRENT = 271.74e-6,
+    parameter real DAC_BIT3_CURRENT = 542.49e-6,
+    parameter real DAC_BIT4_CURRENT = 1081.12e-6,
     parameter real DAC_HALF_CURRENT = 34.02e-6,
     parameter real REPLICA_SLOPE = 0.9597,
     parameter real REPLICA_OFFSET = 29.64e-6,
@@ -24,8 +25,8 @@ module quolna_model #(
     parameter real STAGE2_RATIO = 1.0858,
 
     // stage admittances (S) at two collector currents (A)
-    parameter real STAGE1_CURRENT_LOW = 3.984e-3,
-    parameter real STAGE1_CURRENT_HIGH = 4.685e-3,
+    parameter real STAGE1_CURRENT_LOW = 3.9842e-3,
+    parameter real STAGE1_CURRENT_HIGH = 4.6846e-3,
     parameter real STAGE1_LOW_Y11_RE = 5.3142e-03,  parameter real STAGE1_LOW_Y11_IM = 8.8664e-03,
     parameter real STAGE1_LOW_Y12_RE = -1.6522e-04, parameter real STAGE1_LOW_Y12_IM = -2.6121e-03,
     parameter real STAGE1_LOW_Y21_RE = 2.7716e-02,  parameter real STAGE1_LOW_Y21_IM = -3.6547e-02,
@@ -34,8 +35,8 @@ module quolna_model #(
     parameter real STAGE1_HIGH_Y12_RE = -1.6199e-04, parameter real STAGE1_HIGH_Y12_IM = -2.6179e-03,
     parameter real STAGE1_HIGH_Y21_RE = 2.7766e-02,  parameter real STAGE1_HIGH_Y21_IM = -3.8648e-02,
     parameter real STAGE1_HIGH_Y22_RE = 1.2808e-03,  parameter real STAGE1_HIGH_Y22_IM = 6.4766e-03,
-    parameter real STAGE2_CURRENT_LOW = 2.022e-3,
-    parameter real STAGE2_CURRENT_HIGH = 2.381e-3,
+    parameter real STAGE2_CURRENT_LOW = 2.0222e-3,
+    parameter real STAGE2_CURRENT_HIGH = 2.3814e-3,
     parameter real STAGE2_LOW_Y11_RE = 1.8147e-03,  parameter real STAGE2_LOW_Y11_IM = 8.2966e-03,
     parameter real STAGE2_LOW_Y12_RE = -6.5459e-04, parameter real STAGE2_LOW_Y12_IM = -1.3402e-03,
     parameter real STAGE2_LOW_Y21_RE = 2.8675e-02,  parameter real STAGE2_LOW_Y21_IM = -1.0051e-02,
@@ -60,15 +61,15 @@ module quolna_model #(
     parameter real OUTPUT_Y22_RE = 3.1864e-02,  parameter real OUTPUT_Y22_IM = -1.3620e-02,
 
     // stage noise factors at the two currents, each at the source impedance it sees
-    parameter real STAGE1_NOISE_FACTOR_LOW = 2.0,
-    parameter real STAGE1_NOISE_FACTOR_HIGH = 2.0,
-    parameter real STAGE2_NOISE_FACTOR_LOW = 4.0,
-    parameter real STAGE2_NOISE_FACTOR_HIGH = 4.0,
+    parameter real STAGE1_NOISE_FACTOR_LOW = 1.7414,
+    parameter real STAGE1_NOISE_FACTOR_HIGH = 1.7443,
+    parameter real STAGE2_NOISE_FACTOR_LOW = 2.4435,
+    parameter real STAGE2_NOISE_FACTOR_HIGH = 2.4443,
     parameter real TEMPERATURE = 27.0,
 
     // output compression, Rapp law on the output amplitude (V into 50 ohm)
-    parameter real OUTPUT_SATURATION = 0.05,
-    parameter real COMPRESSION_SMOOTHNESS = 1.0
+    parameter real OUTPUT_SATURATION = 0.5220,
+    parameter real COMPRESSION_SMOOTHNESS = 0.7757
 ) (
     input  logic       clk,
     input  logic       rst_n,
