@@ -6,7 +6,10 @@
 // the reference. The half unit then goes on for one more comparison, and range_end is
 // set if the code is 31 and the replica is still below, or 0 and still above, because
 // the reference then lies beyond that end of the DAC range. cal_done rises with that
-// decision, the comparator clock stops, and a reset clears every output at once.
+// decision and the comparator clock stops. A rising edge on cal_start runs the whole
+// sequence again, and while override is high the DAC takes override_code and
+// override_half instead, with the search stopped; releasing override starts a new
+// calibration. A reset clears every output at once.
 module cal_sar #(
     parameter int CYCLES_PER_BIT = 4,
     parameter int HOLD_OFF_CYCLES = 4
@@ -14,22 +17,29 @@ module cal_sar #(
     input  logic       clk,
     input  logic       rst_n,
     input  logic       dec,
+    input  logic       cal_start,
+    input  logic       override,
+    input  logic [4:0] override_code,
+    input  logic       override_half,
     output logic [4:0] code,
     output logic       half,
     output logic       cmp_clk,
     output logic       cal_done,
-    output logic       range_end
+    output logic       range_end,
+    output logic [4:0] cal_code,
+    output logic [3:0] status
 );
 
     localparam int TIMER_WIDTH = $clog2(
         (CYCLES_PER_BIT > HOLD_OFF_CYCLES ? CYCLES_PER_BIT : HOLD_OFF_CYCLES) + 1
     );
 
-    typedef enum logic [1:0] {
+    typedef enum logic [2:0] {
         HOLD_OFF,
         SEARCH,
         CHECK,
-        DONE
+        DONE,
+        FORCED
     } state_t;
 
     // reset synchroniser
@@ -43,66 +53,118 @@ module cal_sar #(
 
     assign rst_sync_n = reset_sync[1];
 
+    // control synchronisers
+    // These run from the raw reset so that they hold the settled level of cal_start
+    // by the first cycle out of reset. start_seen resets high, so a cal_start already
+    // high at the release is not taken as a new request.
+    logic [1:0] start_sync;
+    logic [1:0] override_sync;
+    logic       start_seen;
+    logic       start_request;
+    logic       forcing;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            start_sync    <= 2'b00;
+            override_sync <= 2'b00;
+        end else begin
+            start_sync    <= {start_sync[0], cal_start};
+            override_sync <= {override_sync[0], override};
+        end
+    end
+
+    assign start_request = start_sync[1] && !start_seen;
+    assign forcing       = override_sync[1];
+
     // sequencer
     state_t                 state;
     logic [TIMER_WIDTH-1:0] timer;
     logic [4:0]             trial;
     logic [4:0]             kept;
+    logic                   busy;
 
     assign kept = dec ? code : (code & ~trial);
 
     always_ff @(posedge clk or negedge rst_sync_n) begin
         if (!rst_sync_n) begin
-            state     <= HOLD_OFF;
-            timer     <= '0;
-            trial     <= 5'b10000;
-            code      <= 5'b00000;
-            half      <= 1'b0;
-            cal_done  <= 1'b0;
-            range_end <= 1'b0;
+            state      <= HOLD_OFF;
+            timer      <= '0;
+            trial      <= 5'b10000;
+            code       <= 5'b00000;
+            half       <= 1'b0;
+            cal_done   <= 1'b0;
+            range_end  <= 1'b0;
+            busy       <= 1'b0;
+            start_seen <= 1'b1;
         end else begin
-            case (state)
-                HOLD_OFF: begin
-                    if (timer == TIMER_WIDTH'(HOLD_OFF_CYCLES - 1)) begin
-                        timer <= '0;
-                        code  <= trial;
-                        state <= SEARCH;
-                    end else begin
-                        timer <= timer + 1'b1;
-                    end
-                end
+            start_seen <= start_sync[1];
 
-                SEARCH: begin
-                    if (timer == TIMER_WIDTH'(CYCLES_PER_BIT - 1)) begin
-                        timer <= '0;
-                        if (trial[0]) begin
-                            code  <= kept;
-                            half  <= 1'b1;
-                            state <= CHECK;
+            if (forcing) begin
+                state     <= FORCED;
+                code      <= override_code;
+                half      <= override_half;
+                cal_done  <= 1'b0;
+                range_end <= 1'b0;
+                busy      <= 1'b0;
+            end else if (start_request || state == FORCED) begin
+                state     <= HOLD_OFF;
+                timer     <= '0;
+                trial     <= 5'b10000;
+                code      <= 5'b00000;
+                half      <= 1'b0;
+                cal_done  <= 1'b0;
+                range_end <= 1'b0;
+                busy      <= 1'b1;
+            end else begin
+                case (state)
+                    HOLD_OFF: begin
+                        busy <= 1'b1;
+                        if (timer == TIMER_WIDTH'(HOLD_OFF_CYCLES - 1)) begin
+                            timer <= '0;
+                            code  <= trial;
+                            state <= SEARCH;
                         end else begin
-                            code  <= kept | (trial >> 1);
-                            trial <= trial >> 1;
+                            timer <= timer + 1'b1;
                         end
-                    end else begin
-                        timer <= timer + 1'b1;
                     end
-                end
 
-                // last comparison, with the half unit on
-                CHECK: begin
-                    if (timer == TIMER_WIDTH'(CYCLES_PER_BIT - 1)) begin
-                        range_end <= (code == 5'b11111 && dec) || (code == 5'b00000 && !dec);
-                        cal_done  <= 1'b1;
-                        state     <= DONE;
-                    end else begin
-                        timer <= timer + 1'b1;
+                    SEARCH: begin
+                        if (timer == TIMER_WIDTH'(CYCLES_PER_BIT - 1)) begin
+                            timer <= '0;
+                            if (trial[0]) begin
+                                code  <= kept;
+                                half  <= 1'b1;
+                                state <= CHECK;
+                            end else begin
+                                code  <= kept | (trial >> 1);
+                                trial <= trial >> 1;
+                            end
+                        end else begin
+                            timer <= timer + 1'b1;
+                        end
                     end
-                end
 
-                default: ;
-            endcase
+                    // last comparison, with the half unit on
+                    CHECK: begin
+                        if (timer == TIMER_WIDTH'(CYCLES_PER_BIT - 1)) begin
+                            range_end <= (code == 5'b11111 && dec) || (code == 5'b00000 && !dec);
+                            cal_done  <= 1'b1;
+                            busy      <= 1'b0;
+                            state     <= DONE;
+                        end else begin
+                            timer <= timer + 1'b1;
+                        end
+                    end
+
+                    default: ;
+                endcase
+            end
         end
     end
+
+    // readback
+    assign cal_code = code;
+    assign status   = {state == FORCED, busy, range_end, cal_done};
 
     // comparator clock gate
     // The gate passes the inverted clock, so the comparator evaluates on the
