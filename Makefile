@@ -7,7 +7,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 KLAYOUT ?= klayout
 SIGNOFF ?= signoff
 CONFIG := signoff/quolna.toml
-BENCHES := sp calsim startup bias_step dac_range
+BENCHES := sp calsim startup bias_step dac_range logic
 
 CELLS := gain_stage bias_mirror bias_dac strongarm
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
@@ -26,7 +26,7 @@ else
 CORNER_LIST := $(CORNER)
 endif
 
-.PHONY: all netlists rtl gds rules test typical corners mc calsim layout picture model flow datasheet clean
+.PHONY: all netlists rtl gds rules test typical corners mc calsim logic layout picture model flow datasheet clean
 
 all: netlists rtl gds
 
@@ -91,7 +91,15 @@ mc: all
 calsim: all
 	$(SIGNOFF) sim $(CONFIG) calsim --corner $(CORNER) --samples 0
 
-model flow datasheet:
+# logic bench around the model and the reset test, in Icarus
+logic:
+	$(PYTHON) benches/logic.py
+
+# stock ORFS flow on cal_sar, work in build/flow
+flow:
+	bash flow/run.sh
+
+model datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
 
 clean:

@@ -12,8 +12,9 @@ set_input_delay -clock cmp_clk -min 0.5 [get_ports dec]
 
 # asynchronous and static inputs
 # rst_n, cal_start and override pass through synchronisers. override_code and
-# override_half must be set before override is asserted and held while it is, so
-# none of them has a timed path.
+# override_half are test settings that are written before override is asserted, and
+# a change while it is high may show a mixed code for one cycle, so none of them has
+# a timed path.
 set asynchronous_inputs [get_ports {rst_n cal_start override override_code* override_half}]
 set_input_delay -clock clk 0.0 $asynchronous_inputs
 set_false_path -from $asynchronous_inputs

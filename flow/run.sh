@@ -14,7 +14,7 @@ mkdir -p "$work" "$reports"
 
 # ORFS keeps its work under WORK_HOME, so nothing is written in FLOW_HOME
 export QUOLNA_ROOT="$root"
-make -C "$flow_home" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" finish \
+make -C "$flow_home" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" NUM_CORES=1 finish \
     > "$work/flow.log" 2>&1 || { tail -n 40 "$work/flow.log"; echo "flow failed, log in $work/flow.log"; exit 1; }
 
 for corner in slow fast; do

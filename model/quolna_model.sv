@@ -19,6 +19,10 @@ module quolna_model #(
 ) (
     input  logic       clk,
     input  logic       rst_n,
+    input  logic       cal_start,
+    input  logic       override,
+    input  logic [4:0] override_code,
+    input  logic       override_half,
     input  real        iref,
     input  real        rf_in_amp,
     input  real        rf_in_phase,
@@ -29,6 +33,8 @@ module quolna_model #(
     output logic       half,
     output logic       cal_done,
     output logic       range_end,
+    output logic [4:0] cal_code,
+    output logic [3:0] status,
     output real        replica_current
 );
 
@@ -37,14 +43,20 @@ module quolna_model #(
     logic dec = 1'b0;
 
     cal_sar cal (
-        .clk      (clk),
-        .rst_n    (rst_n),
-        .dec      (dec),
-        .code     (code),
-        .half     (half),
-        .cmp_clk  (cmp_clk),
-        .cal_done (cal_done),
-        .range_end(range_end)
+        .clk          (clk),
+        .rst_n        (rst_n),
+        .dec          (dec),
+        .cal_start    (cal_start),
+        .override     (override),
+        .override_code(override_code),
+        .override_half(override_half),
+        .code         (code),
+        .half         (half),
+        .cmp_clk      (cmp_clk),
+        .cal_done     (cal_done),
+        .range_end    (range_end),
+        .cal_code     (cal_code),
+        .status       (status)
     );
 
     // bias DAC and replica

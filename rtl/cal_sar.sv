@@ -1,15 +1,12 @@
 `timescale 1ns/1ps
 
 // Bias calibration by successive approximation on the 5-bit DAC code. After the
-// synchronised reset release and a short hold-off, each bit from the MSB is held for
-// CYCLES_PER_BIT cycles and kept when the comparator says the replica is still below
-// the reference. The half unit then goes on for one more comparison, and range_end is
-// set if the code is 31 and the replica is still below, or 0 and still above, because
-// the reference then lies beyond that end of the DAC range. cal_done rises with that
-// decision and the comparator clock stops. A rising edge on cal_start runs the whole
-// sequence again, and while override is high the DAC takes override_code and
-// override_half instead, with the search stopped; releasing override starts a new
-// calibration. A reset clears every output at once.
+// synchronised reset release or a cal_start edge and a short hold-off, each bit from the
+// MSB is held for CYCLES_PER_BIT cycles and kept while the replica is below the reference,
+// then one more comparison with the half unit on sets range_end if the reference lies
+// beyond code 0 or 31. cal_done rises with that decision and the comparator clock stops.
+// override puts a forced code on the DAC with the search stopped, and its release starts
+// a new calibration.
 module cal_sar #(
     parameter int CYCLES_PER_BIT = 4,
     parameter int HOLD_OFF_CYCLES = 4
