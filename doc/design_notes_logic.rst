@@ -31,7 +31,7 @@ status[3:0]         output     {override, busy, range_end, cal_done}
 
 busy is high from the first hold-off cycle to cal_done, and the override bit of status is high while the forced code is on the DAC. In the macro, code, half, cmp_clk and dec stay inside and the rest become the pins in the README's port table.
 
-calsim runs cal_sar through rtl/cal_sar_cosim.sv, which ties cal_start, override and the forced code low and leaves the readback open, so d_cosim still has one input and one output vector. ``signoff sim signoff/quolna.toml calsim --corner typ --samples 0`` gave the same figures on the RTL before the new ports (commit 4b70f74) and after them (commit 6b186cb): 30 cycles to cal_done, code 14 with the half unit on, cal_error_pct 1.3533 %, gain 15.06 dB and 11.875 mW.
+calsim runs cal_sar through rtl/cal_sar_cosim.sv, which ties cal_start, override and the forced code low and leaves the readback open, so d_cosim still has one input and one output vector. ``signoff sim signoff/quolna.toml calsim --corner typ --samples 0`` gave the same figures on the RTL before the new ports (commit 4b70f74) and after them (commit 4e2d311): 30 cycles to cal_done, code 14 with the half unit on, cal_error_pct 1.3533 %, gain 15.06 dB and 11.875 mW.
 
 Logic benches
 -------------
@@ -52,12 +52,12 @@ benches/logic_reset_tb.sv is the reset test on cal_sar itself. It counts the out
 
 tests/rtl/cal_sar_tb.sv, which ``make test`` runs, now also restarts 60 calibrations at random times by cal_start and by override, and checks the readback on every cycle.
 
-On commit 6b186cb with the model merged (``signoff sim signoff/quolna.toml logic --corner typ``), the logic bench made 16,410 checks with 0 failures and 0 reset unknowns, in about 0.2 s.
+On commit 4e2d311 (``signoff sim signoff/quolna.toml logic --corner typ``), the logic bench made 16,410 checks with 0 failures and 0 reset unknowns, in about 0.2 s.
 
 Planted logic fault
 -------------------
 
-tests/faults/range_end_low_sense.patch takes the range_end flag at code 0 on the same comparator sense as at code 31. A reference below the range is then not flagged, and one just above the half unit at code 0 is. Applied to a copy, the logic bench gave 24 failures (the checks at code 0 and below the range), with the build ``make rtl``.
+tests/faults/range_end_low_sense.patch takes the range_end flag at code 0 on the same comparator sense as at code 31. A reference below the range is then not flagged, and one just above the half unit at code 0 is. Its build is ``make rtl``. In signoff's fault run on the tree of commit 33af9e8 (``signoff run signoff/quolna.toml --only faults``, stopped after this fault had been judged), the patched copy gave 24 failures on the logic_bench row, each a range_end or status check on a calibration that ended at code 0.
 
 OpenROAD flow
 -------------
@@ -77,7 +77,7 @@ The constraints (flow/constraint.sdc) are:
 
 The enable latch of the comparator clock gate is transparent while clk is high and is fed from registers that change on the rising edge, so it always borrows time. OpenSTA reports such a path with a slack of zero and hands the borrowed time on to the gate. For these paths python/flow_figures.py takes the borrow left (maximum borrow less actual borrow, 9.12 ns at the slow corner) as the margin. The repair step of the flow reports the same latch path as a setup violation it cannot repair (RSZ-0062), though its slack is zero. The endpoints left unconstrained are the first stages of the cal_start and override synchronisers and the cmp_clk port.
 
-From ``signoff sim signoff/quolna.toml flow --corner typ`` on commit 6b186cb (about 1.5 minutes on one core):
+From ``signoff sim signoff/quolna.toml flow --corner typ`` on commit 4e2d311 (about 1.5 minutes on one core):
 
 ======================================  =================================  ==============
 figure                                  value                              specification
