@@ -52,7 +52,7 @@ benches/logic_reset_tb.sv is the reset test on cal_sar itself. It counts the out
 
 tests/rtl/cal_sar_tb.sv, which ``make test`` runs, now also restarts 60 calibrations at random times by cal_start and by override, and checks the readback on every cycle.
 
-On commit 4e2d311 (``signoff sim signoff/quolna.toml logic --corner typ``), the logic bench made 16,410 checks with 0 failures and 0 reset unknowns, in about 0.2 s.
+On commit 4e2d311, and again on b0f11f2 with the model's later DAC and replica law (``signoff sim signoff/quolna.toml logic --corner typ``), the logic bench made 16,410 checks with 0 failures and 0 reset unknowns, in about 0.2 s. On b0f11f2 the planted fault below, applied to a copy by hand, still gave 24 failures.
 
 Planted logic fault
 -------------------
