@@ -1,12 +1,12 @@
 Calibration logic
 -----------------
 
-cal_sar (rtl/cal_sar.sv) is one module that holds the whole calibration sequence, the comparator clock gate and the test and readback ports. Its reset is released through a two-stage synchroniser, and after a hold-off of four cycles it tries each DAC bit from the MSB for four cycles, keeping a bit while the comparator says the replica is below the reference (dec high). A last comparison with the half unit on decides range_end, and cal_done rises with it. From the rising edge of clk that sees rst_n high to cal_done this takes 30 cycles (2 + 4 + 5 x 4 + 4), against the specification's 40.
+cal_sar (rtl/cal_sar.sv) is one module that holds the whole calibration sequence, the comparator clock gate and the test and readback ports. Its reset is released through a two-stage synchroniser, and after a hold-off of four cycles it tries each DAC bit from the MSB for four cycles, keeping a bit while the comparator says the replica is below the reference (dec high). A last comparison with the half unit on decides range_end, and cal_done rises with it. cal_done rises on the 30th rising edge of clk after rst_n is released (2 + 4 + 5 x 4 + 4), against the specification's 40.
 
 Two more ways start or stop a calibration, and every one of them passes a synchroniser of its own:
 
-* A rising edge on cal_start restarts the sequence from the hold-off, also in the middle of a search. The request passes two stages and an edge detector, so cal_done comes 31 cycles after the cal_start edge. The edge detector starts out as if cal_start had already been seen, so a cal_start that is high when rst_n is released does not restart the search that the release began.
-* While override is high, the DAC takes override_code and override_half, the search stops, the comparator clock stays off and cal_done and range_end are low. When override falls, a new calibration starts, again 31 cycles to cal_done. override_code and override_half are sampled every cycle while override is high, with no synchroniser, because they are test settings written before override is raised. If one changes while override is high, the DAC can see a mixed code for one cycle.
+* A rising edge on cal_start restarts the sequence from the hold-off, also in the middle of a search. The request passes two stages and an edge detector, so cal_done rises on the 31st rising edge of clk after the cal_start edge. The edge detector starts out as if cal_start had already been seen, so a cal_start that is high when rst_n is released does not restart the search that the release began.
+* While override is high, the DAC takes override_code and override_half, the search stops, the comparator clock stays off and cal_done and range_end are low. When override falls, a new calibration starts, and cal_done rises on the 31st rising edge after the fall. override_code and override_half are sampled every cycle while override is high, with no synchroniser, because they are test settings written before override is raised. If one changes while override is high, the DAC can see a mixed code for one cycle.
 
 A reset has priority over both, and override over cal_start. The ports of cal_sar are these:
 
@@ -48,7 +48,7 @@ benches/logic_tb.sv is a self-checking testbench around quolna_model, which hold
 
 Every result checks the number of cycles to cal_done (30 after reset, 31 after a restart), the code, half, range_end, status and the replica current. At every falling edge of clk it also checks that cal_code follows code, that status follows range_end and cal_done, and that busy and cal_done are never high together. Each failed check prints a FAIL line and adds to ``failures``.
 
-benches/logic_reset_tb.sv is the reset test on cal_sar itself. It counts the output bits (19 in all, cmp_clk included) that are X or Z at any time from 0.1 ns after rst_n falls until 12 cycles after its release, once per window, into ``reset_unknowns``. The windows are a power-up with every register unknown, resets asserted and released at six phases of clk (just after and before each edge, clk high and clk low), held one to five cycles, and one after cal_done. While rst_n is low, dec, cal_start, override and the forced code are X. Outputs that are known but not cleared add to ``failures``.
+benches/logic_reset_tb.sv is the reset test on cal_sar itself. It counts the output bits (19 in all, cmp_clk included) that are X or Z at any time from 0.1 ns after rst_n falls until 12 cycles after its release, once per window, into ``reset_unknowns``. The windows are a power-up with every register unknown and six resets asserted and released at different phases of clk (just after and just before each edge, with clk high and with clk low), held one to five cycles, the last one after cal_done. While rst_n is low, dec, cal_start, override and the forced code are X. Outputs that are known but not cleared add to ``failures``.
 
 tests/rtl/cal_sar_tb.sv, which ``make test`` runs, now also restarts 60 calibrations at random times by cal_start and by override, and checks the readback on every cycle.
 
@@ -89,6 +89,15 @@ worst setup slack, fast corner          4.164 ns (dec to range_end)        at le
 worst hold slack, fast corner           0.196 ns                           at least 0
 ======================================  =================================  ==============
 
-The slow corner is sg13g2_stdcell at 1.08 V and 125 C, the fast one at 1.32 V and -40 C, both with the 5 % derate and the parasitics that OpenRCX extracted from the routed design. Synthesis gave 121 cells (2,531 um2, 28 flip-flops and one latch). After placement, clock tree and repair the design holds 226 cells and 3,371 um2, or 36 % of the core, 31 of them hold buffers for the 0.2 ns hold margin at the fast corner.
+The slow corner is sg13g2_stdcell at 1.08 V and 125 C, the fast one at 1.32 V and -40 C, both with the 5 % derate and the parasitics that OpenRCX extracted from the routed design. Synthesis gave 158 cells (2,531 um2, 28 flip-flops and one latch). After placement, clock tree and repair the netlist holds 226 cells and 3,371 um2, or 36 % of the core. 31 of them are delay cells that meet the 0.2 ns hold margin at the fast corner.
 
 tests/test_flow_figures.py checks the report reader on reports cut from this run (tests/cases/flow_*): the worst path first and last, a violated path, a hold report, the latch borrow, a setup report read as hold, a garbled slack line and an empty report, and route logs that are clean, end with three violations, have antenna nets, did not finish, or disagree with the DRC report.
+
+Failures met
+------------
+
+Restart counted from the old calibration
+   The first restart cases in tests/rtl/cal_sar_tb.sv failed when cal_start came after cal_done or a cycle or two before it. The testbench took the old calibration's cal_done, already high or rising while the request was still in the synchroniser, for the end of the restarted one. Both testbenches now wait for a rising cal_done and ignore one in the first three cycles after a restart request.
+
+Open inputs hidden by X-optimism
+   After the merge, the model's own testbench (benches/model_tb.sv) left cal_start and override unconnected, so they were Z in Icarus and their synchronisers held X. An ``if`` on X takes its else branch, so the calibration still ran and the testbench passed while status was X. The testbench now ties the new inputs low.
