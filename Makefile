@@ -7,7 +7,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 KLAYOUT ?= klayout
 SIGNOFF ?= signoff
 CONFIG := signoff/quolna.toml
-BENCHES := sp calsim startup bias_step dac_range
+BENCHES := sp calsim startup bias_step dac_range logic
 
 CELLS := gain_stage bias_mirror bias_dac strongarm
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
@@ -26,7 +26,7 @@ else
 CORNER_LIST := $(CORNER)
 endif
 
-.PHONY: all netlists rtl gds rules test typical corners mc calsim layout picture model flow datasheet clean
+.PHONY: all netlists rtl gds rules test typical corners mc calsim logic layout picture model flow datasheet clean
 
 all: netlists rtl gds
 
@@ -100,7 +100,15 @@ model: all
 	  $(SIGNOFF) sim $(CONFIG) model --corner $$corner --samples 0 --out build/signoff/model_$$corner || exit 1; done
 	$(PYTHON) scripts/model_records.py --corner $(CORNER) --corners $(MODEL_CORNERS) --out build/model
 
-flow datasheet:
+# logic bench around the model and the reset test, in Icarus
+logic:
+	$(PYTHON) benches/logic.py
+
+# stock ORFS flow on cal_sar, work in build/flow
+flow:
+	bash flow/run.sh
+
+datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
 
 clean:

@@ -26,6 +26,10 @@ module model_tb;
     ) dut (
         .clk            (clk),
         .rst_n          (rst_n),
+        .cal_start      (1'b0),
+        .override       (1'b0),
+        .override_code  (5'b00000),
+        .override_half  (1'b0),
         .iref           (iref),
         .rf_in_amp      (rf_in_amp),
         .rf_in_phase    (rf_in_phase),
@@ -36,6 +40,8 @@ module model_tb;
         .half           (half),
         .cal_done       (cal_done),
         .range_end      (range_end),
+        .cal_code       (),
+        .status         (),
         .replica_current(replica_current)
     );
 
