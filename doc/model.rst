@@ -10,28 +10,34 @@ Operation
 
 After rst_n is released, cal_sar steps through the code from the MSB and the comparator tells it whether the replica carries less than iref. The comparator decides as cmp_clk rises (the falling edge of clk, where the StrongARM's clocked tail switches on) and holds dec until the next rise, so cal_sar samples a settled decision on the following rising edge of clk. With the default CYCLES_PER_BIT of 4, cal_done rises 30 clock cycles after reset release, and a 50 MHz clock gives 0.6 us. The RF outputs follow the code at every moment, so during the search they show the gain of the trial code, as the chip would.
 
-rf_in_amp is the peak voltage that the source delivers into a matched 50 ohm load, so the available input power in dBm is 10 log10(rf_in_amp^2 / (2 x 50 ohm x 1 mW)). rf_out_amp is the peak voltage across the 50 ohm load. For example, -40 dBm at the input is an rf_in_amp of 1.0 mV, and at typ the model answers with 5.71 mV at rf_out_amp (15.1 dB) and a phase shifted by the angle of S21. At -30 dBm the soft compression law already takes 0.2 dB off that.
+rf_in_amp is the peak voltage that the source delivers into a matched 50 ohm load, so the available input power in dBm is 10 log10(rf_in_amp^2 / (2 x 50 ohm x 1 mW)). rf_out_amp is the peak voltage across the 50 ohm load. For example, -50 dBm at the input is an rf_in_amp of 1.0 mV, and at typ the model answers with 5.71 mV at rf_out_amp (15.1 dB) and a phase shifted by the angle of S21. At -30 dBm the soft compression law already takes 0.2 dB off that.
 
 Ports
 -----
 
-=================  ====  ===========  ==========================================================
-port               dir   type         meaning
-=================  ====  ===========  ==========================================================
-clk                in    logic        calibration clock, 50 MHz in the chip
-rst_n              in    logic        asynchronous reset, low active, synchronised in cal_sar
-iref               in    real         bench reference current (A), 2.0e-3 nominal
-rf_in_amp          in    real         input amplitude at 60 GHz (V peak into 50 ohm)
-rf_in_phase        in    real         input phase (degrees)
-rf_out_amp         out   real         output amplitude at 60 GHz (V peak across 50 ohm)
-rf_out_phase       out   real         output phase (degrees, -180 to 180)
-nf_db              out   real         noise figure at 60 GHz (dB), 50 ohm source at 290 K
-code[4:0]          out   logic        DAC code from cal_sar
-half               out   logic        half unit of the DAC, on for the last comparison and after
-cal_done           out   logic        calibration finished
-range_end          out   logic        the search ended at code 0 or 31 with the replica still on the wrong side
-replica_current    out   real         replica collector current (A) at the present code
-=================  ====  ===========  ==========================================================
+===================  ====  ===========  ==========================================================
+port                 dir   type         meaning
+===================  ====  ===========  ==========================================================
+clk                  in    logic        calibration clock, 50 MHz in the chip
+rst_n                in    logic        asynchronous reset, low active, synchronised in cal_sar
+iref                 in    real         bench reference current (A), 2.0e-3 nominal
+cal_start            in    logic        rising edge starts a calibration again, as on cal_sar
+override             in    logic        high puts override_code and override_half on the DAC
+override_code[4:0]   in    logic        forced code
+override_half        in    logic        forced half unit
+rf_in_amp            in    real         input amplitude at 60 GHz (V peak into 50 ohm)
+rf_in_phase          in    real         input phase (degrees)
+rf_out_amp           out   real         output amplitude at 60 GHz (V peak across 50 ohm)
+rf_out_phase         out   real         output phase (degrees, -180 to 180)
+nf_db                out   real         noise figure at 60 GHz (dB), 50 ohm source at 290 K
+code[4:0]            out   logic        DAC code from cal_sar
+half                 out   logic        half unit of the DAC, on for the last comparison and after
+cal_done             out   logic        calibration finished
+range_end            out   logic        the search ended at code 0 or 31 with the replica still on the wrong side
+cal_code[4:0]        out   logic        readback of code
+status[3:0]          out   logic        {override, busy, range_end, cal_done}
+replica_current      out   real         replica collector current (A) at the present code
+===================  ====  ===========  ==========================================================
 
 Equations
 ---------
@@ -84,13 +90,13 @@ STAGE1_RATIO, STAGE2_RATIO                model_bias.sp: collector current per e
 STAGEn_CURRENT_LOW/HIGH,                  model_blocks.sp: the core with zero-volt port sources in place of the
 STAGEn_LOW/HIGH_Yij_RE/IM                 windings, one AC run a port at 60 GHz, at two codes 5 apart around the
                                           settled code
-INPUT_, INTERSTAGE_, OUTPUT_Yij_RE/IM     model_blocks.sp: each transformer with its trim, cold ends grounded, at
+INPUT_Yij, INTERSTAGE_Yij, OUTPUT_Yij     model_blocks.sp: each transformer with its trim, cold ends grounded, at
                                           the corner's temperature
 STAGEn_NOISE_FACTOR_LOW/HIGH              model_noise.sp: .noise of each stage at 60 GHz, driven through a parallel
                                           R, L and C that give its source impedance, source at 290 K
 TEMPERATURE                               the corner's temperature
-OUTPUT_SATURATION, COMPRESSION_SMOOTHNESS model_compress.sp: eleven transients of the output stage at 60 GHz
-                                          from 1 to 190 mV, driven through its source impedance into T3 and 50 ohm
+OUTPUT_SATURATION,                        model_compress.sp: eleven transients of the output stage at 60 GHz
+COMPRESSION_SMOOTHNESS                    from 1 to 190 mV, driven through its source impedance into T3 and 50 ohm
 ========================================  =========================================================================
 
 REPLICA_EMITTERS, STAGE1_EMITTERS and STAGE2_EMITTERS (2, 4 and 2) are the emitter counts of lna_core. The model never takes the amplifier's S21 as a parameter. That figure comes only from the chain of the blocks.
