@@ -181,7 +181,13 @@ module logic_tb;
         watching = 1'b0;
     endtask
 
+    // The forced code is taken once as override rises, so a new code needs override low first
     task automatic force_code(input logic [4:0] forced, input logic forced_half, input string what);
+        if (override) begin
+            override = 1'b0;
+            repeat (3) @(posedge clk);
+            #1;
+        end
         override_code = forced;
         override_half = forced_half;
         #1;
@@ -221,6 +227,14 @@ module logic_tb;
             check(table_current[index][0] < table_current[index][1]
                   && table_current[index][1] < table_current[index + 1][0],
                   $sformatf("DAC table not monotonic at code %0d", index));
+
+        // a forced code that changes under override is ignored
+        override_code = 5'b00000;
+        override_half = 1'b0;
+        repeat (3) @(posedge clk);
+        #2;
+        check(code === 5'b11111 && half === 1'b1 && status === 4'b1000,
+              $sformatf("forced code changed under override gave code %b half %b status %b", code, half, status));
 
         // release of override starts a calibration
         reference = reference_for(13, 0);

@@ -116,7 +116,8 @@ To use the model in a chip bench, compile it with cal_sar and pass the corner's 
 
     quolna_model #(
     `include "model_params.svh"
-    ) lna (.clk(clk), .rst_n(rst_n), .iref(iref), ...);
+    ) lna (.clk(clk), .rst_n(rst_n), .iref(iref), .cal_start(1'b0), .override(1'b0),
+           .override_code(5'b00000), .override_half(1'b0), ...);
 
     iverilog -g2012 -I build/signoff/model_typ/spec/model/typ model/quolna_model.sv rtl/cal_sar.sv chip_tb.sv
 
@@ -128,5 +129,6 @@ Limits
 - The mismatch of Q1 and Q2 against the replica is not in the model. The ratios are those of the nominal devices.
 - Only the output stage compresses, and it does so without AM-to-PM conversion. Stage 1 and the comparator's kickback are left out.
 - The noise figure is for a 50 ohm source at 290 K. Flicker noise and the noise of the bias network at low frequency are left out.
+- While code or half is unknown (no clock edge yet, or no reset) rf_out_amp is 0, so a chip bench sees a dead bias rather than the gain of code 0. Under reset the code is 0, and the model gives the gain of code 0, as the chip does.
 - The bias is static. The DAC and replica settle at once, with no start-up or step response (startup and bias_step keep those on transistors).
 - The replica is a straight line in the DAC current and the comparator has no offset and no noise. Where a DAC level lies within a fraction of a percent of the reference, the model and the transistors can settle one code apart, which moves S21 by about 0.1 dB (seen with the missing_emitter fault at typ).

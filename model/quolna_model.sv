@@ -308,7 +308,12 @@ module quolna_model #(
     real linear_amplitude;
     real phase;
 
-    assign linear_amplitude = magnitude(s21) * rf_in_amp;
+    // An unknown code or half unit (no clock, no reset) gives no output, so that a chip
+    // bench sees the dead bias rather than the gain of code 0.
+    logic bias_known;
+
+    assign bias_known = !$isunknown({code, half});
+    assign linear_amplitude = bias_known ? magnitude(s21) * rf_in_amp : 0.0;
     assign rf_out_amp = linear_amplitude
         / (1.0 + (linear_amplitude / OUTPUT_SATURATION) ** (2.0 * COMPRESSION_SMOOTHNESS))
           ** (0.5 / COMPRESSION_SMOOTHNESS);

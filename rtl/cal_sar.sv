@@ -51,9 +51,9 @@ module cal_sar #(
     assign rst_sync_n = reset_sync[1];
 
     // control synchronisers
-    // These run from the raw reset so that they hold the settled level of cal_start
-    // by the first cycle out of reset. start_seen resets high, so a cal_start already
-    // high at the release is not taken as a new request.
+    // start_sync and start_seen both reset high, so cal_start must be seen low and then
+    // high before it counts. A cal_start held high through the reset release is never
+    // taken as a request, even where the release meets this synchroniser a cycle late.
     logic [1:0] start_sync;
     logic [1:0] override_sync;
     logic       start_seen;
@@ -62,7 +62,7 @@ module cal_sar #(
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            start_sync    <= 2'b00;
+            start_sync    <= 2'b11;
             override_sync <= 2'b00;
         end else begin
             start_sync    <= {start_sync[0], cal_start};
@@ -96,10 +96,14 @@ module cal_sar #(
         end else begin
             start_seen <= start_sync[1];
 
+            // The forced code is taken once, on the first cycle of the override, because
+            // a code that changed at a clock edge could put a mix of two codes on the DAC.
             if (forcing) begin
                 state     <= FORCED;
-                code      <= override_code;
-                half      <= override_half;
+                if (state != FORCED) begin
+                    code <= override_code;
+                    half <= override_half;
+                end
                 cal_done  <= 1'b0;
                 range_end <= 1'b0;
                 busy      <= 1'b0;

@@ -60,19 +60,19 @@ Two rows of our own are not met. Over 20 mismatch samples the smallest K at fast
 | cal_done | output | high once the code is final |
 | cal_start | input | a rising edge starts a new calibration without a reset, also during a search (synchronised to clk) |
 | override | input | while high, the DAC takes override_code and override_half and the search stops, and its fall starts a new calibration (synchronised to clk) |
-| override_code[4:0] | input | forced DAC code, sampled every clk cycle while override is high |
-| override_half | input | forced half unit, sampled with override_code |
+| override_code[4:0] | input | forced DAC code, taken once when the synchronised override rises; set it before override and hold it while override is high |
+| override_half | input | forced half unit, taken with override_code |
 | cal_code[4:0] | output | readback of the DAC code, the final code once cal_done is high |
 | status[3:0] | output | readback of the calibration state, bits below |
 
 | status bit | name | high when |
 |---|---|---|
 | 0 | cal_done | the search has ended and the code is final |
-| 1 | range_end | the search ended at code 0 or 31 with the reference still beyond that end of the DAC range |
+| 1 | range_end | the search ended at code 0 or 31, and the last comparison, with the half unit on, went the same way as every trial (the reference lies below code 0 plus the half unit, or above code 31 plus the half unit) |
 | 2 | busy | a calibration is in its hold-off or search |
 | 3 | override | the forced code is on the DAC |
 
-Every logic output except cmp_clk changes only after a rising edge of clk, and rst_n clears them all at once. A calibration from the reset release takes 30 cycles, and one started by cal_start or by the fall of override takes 31, because the request passes a two-stage synchroniser first. A cal_start that is already high when rst_n is released does not start a second calibration.
+Every logic output except cmp_clk changes only after a rising edge of clk, and rst_n clears them all at once. A calibration from the reset release takes 30 cycles, and one started by cal_start or by the fall of override takes 31, because the request passes a two-stage synchroniser first. A cal_start that is already high when rst_n is released does not start a second calibration. cal_start and override must stay at each level for at least two clk cycles, or the synchroniser can miss them. busy rises on the third rising edge after the release of rst_n, so status reads 0000 for the two cycles before it. To step through forced codes, drop override for two cycles and raise it again with the next code.
 
 ## Set-up and use
 
