@@ -132,7 +132,7 @@ The degenerated stage 1, Q2 at two emitters and the wider DAC range changed the 
      - sp ``k_min`` at all seven corners.
    * - Q1 and Q2 are single instances outside the calibration. With the kit's 10 % area sigma a stage can run 30 % below the replica's current density at 3 sigma, which in the review's deck took K at fast_cold_wcs to 0.98 and cost 1.5 dB of S21 at slow_hot. Only calsim had a mismatch run.
      - medium
-     - Not fixed. Two rows of our own now run sp over 20 mismatch samples, and both fail: K down to 0.757 at fast_cold_wcs and S21 down to 9.11 dB at slow_hot. Q1 and Q2 split into Nx=1 instances did not help (worst K 0.78 to 0.80), and the extraction merges parallel instances anyway. Damping for K and gain at slow_hot pull against each other while the stage currents are uncalibrated, so the fix belongs to the bias architecture. Both rows stand in signoff/pending.
+     - Not fixed. Two rows of our own now run sp over 20 mismatch samples, and both fail: K down to 0.757 at fast_cold_wcs and S21 down to 9.11 dB at slow_hot. Q1 and Q2 split into Nx=1 instances did not help (worst K 0.78 to 0.80), and the extraction merges parallel instances anyway. Nor did a stronger stage-2 feedback (worst K 0.888) or base-feed resistors five times longer (worst K 0.766, S21 9.09 dB), because the base current is too small for its drop to hold the stage current. Damping for K and gain at slow_hot pull against each other while the stage currents are uncalibrated, so the fix belongs to the bias architecture. Both rows stand in signoff/pending.
      - sp rows ``rollett_k_mismatch`` (fast_cold_wcs) and ``s21_mismatch`` (slow_hot), 20 samples each.
    * - The Qb to Qr ratio of two summed areas is skewed, so its 3-sigma points are 0.737 and 1.358, not 0.7 and 1.3. At 1.358 slow_hot kept only 0.74 codes at the top.
      - medium
@@ -150,3 +150,57 @@ The degenerated stage 1, Q2 at two emitters and the wider DAC range changed the 
      - low
      - Measured: the whole CI run, with every bench at seven corners, 20 calsim samples and 40 sp samples, the layout, its checks and both faults, took 8 min on 8 cores. signoff runs the benches in parallel, and the spec check of quolna.toml took 448 s of it.
      - The CI run's log.
+
+Review of the logic and the model
+---------------------------------
+
+cal_start, the code override, the readback and the real-number model were reviewed in the same way. The review had the requirement, the plan, rtl/cal_sar.sv, the README's port table, the model with its document and the sign-off configuration, and formed its cases before it read the benches. It ran its own Icarus testbenches on cal_sar and on the model, OpenSTA queries on the routed flow result, the model bench at all seven corners, both planted faults on the model and the logic, and transistor runs of the amplifier at seven reference currents and of its compression at typ. It found no fault in the sequencer's cases (cal_start and override at each of 31 state and timer positions, reset in a search, a cal_start held through a clean reset), in the clock gate's logic, in the chain-matrix and Friis arithmetic (15.136 dB and 5.31 dB by hand at typ, as the model) or in the CI time (about 6.3 CPU minutes for the logic bench, the flow, the model bench at seven corners and both new faults). It did not check the comparator's kickback on cs, the DAC's settling after a restart from a high code, gate-level simulation, or the model away from 60 GHz.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 8 36 24
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - model_agreement compares the model with the transistors only at the calibrated code, which lies between the two currents that the stage admittances are taken at, so no honest slip in a block can fail it. Away from that point the model reads high: at typ and the same code, +0.70 dB at a 1.0 mA reference, +0.57 dB at 1.2 mA, +0.16 dB at 1.5 mA, +0.25 dB at 3.0 mA and +0.31 dB at 3.6 mA, while make model records calibrations from 1.0 to 3.6 mA.
+     - medium
+     - The planted circuit fault is aimed at a row of our own on the model (model_s21), which it fails. The drift away from the fitted currents is now given with these figures in the model's limits (doc/model.rst). A second comparison point on transistors is left to later work.
+     - model bench at seven corners, fault missing_emitter.
+   * - The model leaves out stage-1 compression. A transient of the whole amplifier on transistors at typ gave an input 1 dB point near -20.3 dBm against the model's -19.85 dBm, so the stretch row reads met on the model at typ though the transistors miss it.
+     - low
+     - Not fixed, since the row is a stretch row and gates nothing. The figure and its cause stand in signoff/pending beside the fast-corner misses.
+     - model bench ``ip1db_dbm``.
+   * - override_code and override_half went to the DAC on every cycle with no synchroniser. Bits that change 0.2 ns either side of a clock edge turned 01111 into 10000 through 11111 for one cycle, 30 % more bias for 20 ns.
+     - low
+     - The forced code is now taken once, on the first cycle that the synchronised override is high, and a code that changes under override is ignored. The README says to set it before override.
+     - logic bench (a forced code changed under override), tests/rtl.
+   * - cal_start's synchroniser was cleared low by the raw reset, so a release that met it one edge later than the reset synchroniser took a cal_start held high as a new request (cal_done at 32 cycles).
+     - low
+     - start_sync now resets high along with start_seen, so only a low then high level counts as a request.
+     - logic bench (cal_start held through reset), tests/rtl.
+   * - A cal_start pulse shorter than a clock period can fall between two edges and be lost.
+     - low
+     - The README now asks for at least two clock cycles at each level of cal_start and override.
+     - README port notes.
+   * - status reads 0000, neither busy nor done, for two cycles after the release of rst_n.
+     - low
+     - Documented in the README. busy follows the synchronised reset on purpose, so that every output is cleared while rst_n is low.
+     - logic reset test.
+   * - range_end was described as a reference beyond code 0 or 31, but the last comparison is taken with the half unit on, so it flags a reference just above code 0 and misses one less than half a step above code 31.
+     - low
+     - The README now describes the flag by its comparison (below code 0 plus the half unit, or above code 31 plus the half unit).
+     - logic bench (references half a step beyond each end).
+   * - The comparator clock is made by a latch and a separate gate, and OpenSTA infers no gating check on that gate, so its freedom from glitches rests on the routed skew. The margin read from the routed arrival times is about 0.3 ns at the fast corner.
+     - low
+     - Not fixed. The kit's integrated clock gates (sg13g2_lgcp_1, sg13g2_slgcp_1) are on the stock platform's list of cells not to use, so the gate stays as it is and the margin is recorded here.
+     - none yet.
+   * - doc/model.rst gave 1.0 mV as -40 dBm (it is -50 dBm), and its port table and example left out the six logic ports.
+     - low
+     - Both corrected.
+     - doc/model.rst.
+   * - With an unknown code (no clock edge or no reset) the model still gave the gain of code 0, which hides a dead bias in a chip-level run.
+     - low
+     - rf_out_amp is now 0 while code or half is unknown.
+     - an Icarus run of the model before its first clock edge.

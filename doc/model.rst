@@ -125,9 +125,9 @@ Limits
 ------
 
 - The model holds 60 GHz only. It has no frequency response, so S11, K and the band edges stay with the sp bench.
-- The stage admittances are interpolated between two currents about 17 % apart. At a code far from the settled one (a reference well off 2.0 mA, or during the search) the gain is extrapolated linearly and drifts from the transistors.
+- The stage admittances are interpolated between two currents about 17 % apart. At a code far from the settled one (a reference well off 2.0 mA, or during the search) the gain is extrapolated linearly and drifts from the transistors. At typ the model read 0.70 dB high at a 1.0 mA reference, 0.57 dB at 1.2 mA, 0.16 dB at 1.5 mA, 0.25 dB at 3.0 mA and 0.31 dB at 3.6 mA, against transistor runs at the same code (doc/design_review.rst, Review of the logic and the model).
 - The mismatch of Q1 and Q2 against the replica is not in the model. The ratios are those of the nominal devices.
-- Only the output stage compresses, and it does so without AM-to-PM conversion. Stage 1 and the comparator's kickback are left out.
+- Only the output stage compresses, and it does so without AM-to-PM conversion. A transient of the whole amplifier on transistors at typ put the input 1 dB point near -20.3 dBm, about 0.45 dB below the model's. Stage 1 and the comparator's kickback are left out.
 - The noise figure is for a 50 ohm source at 290 K. Flicker noise and the noise of the bias network at low frequency are left out.
 - While code or half is unknown (no clock edge yet, or no reset) rf_out_amp is 0, so a chip bench sees a dead bias rather than the gain of code 0. Under reset the code is 0, and the model gives the gain of code 0, as the chip does.
 - The bias is static. The DAC and replica settle at once, with no start-up or step response (startup and bias_step keep those on transistors).
