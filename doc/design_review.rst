@@ -179,7 +179,7 @@ cal_start, the code override, the readback and the real-number model were review
    * - cal_start's synchroniser was cleared low by the raw reset, so a release that met it one edge later than the reset synchroniser took a cal_start held high as a new request (cal_done at 32 cycles).
      - low
      - start_sync now resets high along with start_seen, so only a low then high level counts as a request.
-     - logic bench (cal_start held through reset), tests/rtl.
+     - logic bench and tests/rtl hold cal_start high through a clean release. The late release itself is not simulated, since it needs a recovery violation.
    * - A cal_start pulse shorter than a clock period can fall between two edges and be lost.
      - low
      - The README now asks for at least two clock cycles at each level of cal_start and override.
