@@ -54,7 +54,7 @@ rload rf_out 0 50
 
 .control
 set num_threads=1
-save v(clk) v(rst_n) v(cal_done) v(range_end) v(rf_src) v(rf_out) v(code4) v(code3) v(code2) v(code1) v(code0) v(half) v(vdda) i(vdda) i(viref) i(vhold)
+save v(clk) v(rst_n) v(cal_done) v(range_end) v(rf_src) v(rf_out) v(code4) v(code3) v(code2) v(code1) v(code0) v(half) v(vdda) v(iref) i(vdda) i(viref) i(vhold)
 run
 
 let vs = v(vdda)[length(v(vdda)) - 1]
@@ -103,5 +103,26 @@ let error = 100*abs(replica - iref_read)/iref_read
 let iref_ma = iref_read*1000
 echo "iref_ma = $&iref_ma"
 echo "cal_error_pct = $&error"
+
+* calibration trace for the datasheet, one point a nanosecond
+* The replica collector current is the reference less the meter and the pin capacitor,
+* so it reads the replica only where cs settles (each trial's end, and under the meter).
+let code_trace = 16*(v(code4) gt vmid) + 8*(v(code3) gt vmid) + 4*(v(code2) gt vmid) + 2*(v(code1) gt vmid) + (v(code0) gt vmid)
+let half_trace = v(half) gt vmid
+let replica_trace = i(viref) - i(vhold) - 10p*deriv(v(iref))
+let cs_trace = v(iref)
+let reference_trace = i(viref)
+let tgrid = vector(1729) * 1n
+setplot new
+let time = tran1.tgrid
+setscale time
+let code = interpolate(tran1.code_trace)
+let half = interpolate(tran1.half_trace)
+let replica_a = interpolate(tran1.replica_trace)
+let reference_a = interpolate(tran1.reference_trace)
+let cs_v = interpolate(tran1.cs_trace)
+set wr_singlescale
+set wr_vecnames
+wrdata cal_trace.txt code half replica_a reference_a cs_v
 .endc
 .end

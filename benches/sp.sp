@@ -120,6 +120,10 @@ foreach pass 1 2
   let delta_high = vecmax(mag(delta))
 
   if $pass = 1
+    * curves for the datasheet, in the run folder
+    set wr_singlescale
+    set wr_vecnames
+    wrdata sp_curves.txt s21db s11db rollett
     echo "code = $&code"
     echo "s21_db = $&s21_at60"
     echo "s11_max_db = $&s11_worst"
@@ -139,6 +143,14 @@ foreach pass 1 2
     else
       echo "error: the source resistor is at $&source_kelvin K, not 290 K"
     end
+
+    * NF from 50 to 70 GHz for the datasheet, apart from the 60 GHz figure
+    * noise leaves its integrated plot current, so the spectrum is one plot back. The
+    * vectors above stay in their own plot, hence the constant written out.
+    noise v(rf_out) vp1 lin 5 50e9 70e9
+    setplot previous
+    let nf_band = 10*log10(inoise_spectrum^2/(4*1.380649e-23*290*50))
+    wrdata nf_curve.txt nf_band
     destroy all
   else
     echo "frozen_code = $&code"

@@ -4,7 +4,12 @@ K {}
 V {}
 S {}
 E {}
-C {sg13g2_pr/rppd.sym} 200 -1400 0 0 {name=Rtop
+C {iopin.sym} -560 -500 0 1 {name=p1 lab=vdda}
+C {iopin.sym} -560 -120 0 1 {name=p2 lab=vss}
+C {ipin.sym} -100 -160 0 0 {name=p3 lab=clk}
+C {ipin.sym} -260 -240 0 0 {name=p4 lab=inp}
+C {opin.sym} 920 290 0 0 {name=p5 lab=dec}
+C {sg13g2_pr/rppd.sym} 640 -410 0 0 {name=Rtop
 w=1e-6
 l=27e-6
 model=rppd
@@ -12,12 +17,7 @@ body=vss
 spiceprefix=X
 b=3
 m=1}
-N 200 -1430 200 -1450 {lab=vdda}
-C {lab_pin.sym} 200 -1450 1 0 {name=l1 sig_type=std_logic lab=vdda}
-N 200 -1370 200 -1350 {lab=ref}
-C {lab_pin.sym} 200 -1350 3 0 {name=l2 sig_type=std_logic lab=ref}
-T {7/20 of 80k, 15 uA at 1.2 V} 260 -1360 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 560 -1400 0 0 {name=Rbot
+C {sg13g2_pr/rppd.sym} 640 -210 0 0 {name=Rbot
 w=1e-6
 l=40.4e-6
 model=rppd
@@ -25,555 +25,410 @@ body=vss
 spiceprefix=X
 b=4
 m=1}
-N 560 -1430 560 -1450 {lab=ref}
-C {lab_pin.sym} 560 -1450 1 0 {name=l3 sig_type=std_logic lab=ref}
-N 560 -1370 560 -1350 {lab=vss}
-C {lab_pin.sym} 560 -1350 3 0 {name=l4 sig_type=std_logic lab=vss}
-T {13/20 of 80k, ref at 0.65 vdda} 620 -1360 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 920 -1400 0 0 {name=Cref
+C {sg13g2_pr/cap_cmim.sym} 760 -210 0 0 {name=Cref
 model=cap_cmim
 w=26e-6
 l=26e-6
 m=1
 spiceprefix=X}
-N 920 -1430 920 -1450 {lab=ref}
-C {lab_pin.sym} 920 -1450 1 0 {name=l5 sig_type=std_logic lab=ref}
-N 920 -1370 920 -1350 {lab=vss}
-C {lab_pin.sym} 920 -1350 3 0 {name=l6 sig_type=std_logic lab=vss}
-T {1 pF holds ref within 2 mV of kickback} 980 -1360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 -1400 0 0 {name=Mtail
+C {sg13g2_pr/sg13_lv_nmos.sym} -20 -160 0 0 {name=Mtail
 l=0.13u
 w=2u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
-N 1300 -1430 1300 -1450 {lab=tail}
-C {lab_pin.sym} 1300 -1450 1 0 {name=l7 sig_type=std_logic lab=tail}
-N 1260 -1400 1240 -1400 {lab=clk}
-C {lab_pin.sym} 1240 -1400 0 0 {name=l8 sig_type=std_logic lab=clk}
-N 1300 -1370 1300 -1350 {lab=vss}
-C {lab_pin.sym} 1300 -1350 3 0 {name=l9 sig_type=std_logic lab=vss}
-N 1300 -1400 1320 -1400 {lab=vss}
-C {lab_pin.sym} 1320 -1400 2 0 {name=l10 sig_type=std_logic lab=vss}
-T {fast turn-on, sets decision time} 1340 -1360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1640 -1400 0 0 {name=Min1
+C {sg13g2_pr/sg13_lv_nmos.sym} -180 -240 0 0 {name=Min1
 l=0.26u
 w=1u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
-N 1660 -1430 1660 -1450 {lab=di1}
-C {lab_pin.sym} 1660 -1450 1 0 {name=l11 sig_type=std_logic lab=di1}
-N 1620 -1400 1600 -1400 {lab=inp}
-C {lab_pin.sym} 1600 -1400 0 0 {name=l12 sig_type=std_logic lab=inp}
-N 1660 -1370 1660 -1350 {lab=tail}
-C {lab_pin.sym} 1660 -1350 3 0 {name=l13 sig_type=std_logic lab=tail}
-N 1660 -1400 1680 -1400 {lab=vss}
-C {lab_pin.sym} 1680 -1400 2 0 {name=l14 sig_type=std_logic lab=vss}
-T {small gate charge for low kickback} 1700 -1360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -1400 0 0 {name=Min2
+C {sg13g2_pr/sg13_lv_nmos.sym} 180 -240 0 1 {name=Min2
 l=0.26u
 w=1u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
-N 2020 -1430 2020 -1450 {lab=di2}
-C {lab_pin.sym} 2020 -1450 1 0 {name=l15 sig_type=std_logic lab=di2}
-N 1980 -1400 1960 -1400 {lab=ref}
-C {lab_pin.sym} 1960 -1400 0 0 {name=l16 sig_type=std_logic lab=ref}
-N 2020 -1370 2020 -1350 {lab=tail}
-C {lab_pin.sym} 2020 -1350 3 0 {name=l17 sig_type=std_logic lab=tail}
-N 2020 -1400 2040 -1400 {lab=vss}
-C {lab_pin.sym} 2040 -1400 2 0 {name=l18 sig_type=std_logic lab=vss}
-T {matches Min1} 2060 -1360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 -1180 0 0 {name=Mn1
+C {sg13g2_pr/sg13_lv_nmos.sym} -140 -340 0 1 {name=Mn1
 l=0.13u
 w=2u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
-N 220 -1210 220 -1230 {lab=outa}
-C {lab_pin.sym} 220 -1230 1 0 {name=l19 sig_type=std_logic lab=outa}
-N 180 -1180 160 -1180 {lab=outb}
-C {lab_pin.sym} 160 -1180 0 0 {name=l20 sig_type=std_logic lab=outb}
-N 220 -1150 220 -1130 {lab=di1}
-C {lab_pin.sym} 220 -1130 3 0 {name=l21 sig_type=std_logic lab=di1}
-N 220 -1180 240 -1180 {lab=vss}
-C {lab_pin.sym} 240 -1180 2 0 {name=l22 sig_type=std_logic lab=vss}
-T {strong regeneration} 260 -1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 -1180 0 0 {name=Mn2
+C {sg13g2_pr/sg13_lv_nmos.sym} 140 -340 0 0 {name=Mn2
 l=0.13u
 w=2u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
-N 580 -1210 580 -1230 {lab=outb}
-C {lab_pin.sym} 580 -1230 1 0 {name=l23 sig_type=std_logic lab=outb}
-N 540 -1180 520 -1180 {lab=outa}
-C {lab_pin.sym} 520 -1180 0 0 {name=l24 sig_type=std_logic lab=outa}
-N 580 -1150 580 -1130 {lab=di2}
-C {lab_pin.sym} 580 -1130 3 0 {name=l25 sig_type=std_logic lab=di2}
-N 580 -1180 600 -1180 {lab=vss}
-C {lab_pin.sym} 600 -1180 2 0 {name=l26 sig_type=std_logic lab=vss}
-T {matches Mn1} 620 -1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 920 -1180 0 0 {name=Mp1
+C {sg13g2_pr/sg13_lv_pmos.sym} -140 -440 0 1 {name=Mp1
 l=0.13u
 w=2u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
-N 940 -1150 940 -1130 {lab=outa}
-C {lab_pin.sym} 940 -1130 3 0 {name=l27 sig_type=std_logic lab=outa}
-N 900 -1180 880 -1180 {lab=outb}
-C {lab_pin.sym} 880 -1180 0 0 {name=l28 sig_type=std_logic lab=outb}
-N 940 -1210 940 -1230 {lab=vdda}
-C {lab_pin.sym} 940 -1230 1 0 {name=l29 sig_type=std_logic lab=vdda}
-N 940 -1180 960 -1180 {lab=vdda}
-C {lab_pin.sym} 960 -1180 2 0 {name=l30 sig_type=std_logic lab=vdda}
-T {strong regeneration} 980 -1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1280 -1180 0 0 {name=Mp2
+C {sg13g2_pr/sg13_lv_pmos.sym} 140 -440 0 0 {name=Mp2
 l=0.13u
 w=2u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
-N 1300 -1150 1300 -1130 {lab=outb}
-C {lab_pin.sym} 1300 -1130 3 0 {name=l31 sig_type=std_logic lab=outb}
-N 1260 -1180 1240 -1180 {lab=outa}
-C {lab_pin.sym} 1240 -1180 0 0 {name=l32 sig_type=std_logic lab=outa}
-N 1300 -1210 1300 -1230 {lab=vdda}
-C {lab_pin.sym} 1300 -1230 1 0 {name=l33 sig_type=std_logic lab=vdda}
-N 1300 -1180 1320 -1180 {lab=vdda}
-C {lab_pin.sym} 1320 -1180 2 0 {name=l34 sig_type=std_logic lab=vdda}
-T {matches Mp1} 1340 -1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1640 -1180 0 0 {name=Mpre1
+C {sg13g2_pr/sg13_lv_pmos.sym} -300 -440 0 0 {name=Mpre1
 l=0.13u
 w=0.5u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
-N 1660 -1150 1660 -1130 {lab=outa}
-C {lab_pin.sym} 1660 -1130 3 0 {name=l35 sig_type=std_logic lab=outa}
-N 1620 -1180 1600 -1180 {lab=clk}
-C {lab_pin.sym} 1600 -1180 0 0 {name=l36 sig_type=std_logic lab=clk}
-N 1660 -1210 1660 -1230 {lab=vdda}
-C {lab_pin.sym} 1660 -1230 1 0 {name=l37 sig_type=std_logic lab=vdda}
-N 1660 -1180 1680 -1180 {lab=vdda}
-C {lab_pin.sym} 1680 -1180 2 0 {name=l38 sig_type=std_logic lab=vdda}
-T {resets within 1 ns} 1700 -1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -1180 0 0 {name=Mpre2
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -440 0 1 {name=Mpre2
 l=0.13u
 w=0.5u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
-N 2020 -1150 2020 -1130 {lab=outb}
-C {lab_pin.sym} 2020 -1130 3 0 {name=l39 sig_type=std_logic lab=outb}
-N 1980 -1180 1960 -1180 {lab=clk}
-C {lab_pin.sym} 1960 -1180 0 0 {name=l40 sig_type=std_logic lab=clk}
-N 2020 -1210 2020 -1230 {lab=vdda}
-C {lab_pin.sym} 2020 -1230 1 0 {name=l41 sig_type=std_logic lab=vdda}
-N 2020 -1180 2040 -1180 {lab=vdda}
-C {lab_pin.sym} 2040 -1180 2 0 {name=l42 sig_type=std_logic lab=vdda}
-T {resets within 1 ns} 2060 -1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -960 0 0 {name=Mpre3
+C {sg13g2_pr/sg13_lv_pmos.sym} -480 -440 0 0 {name=Mpre3
 l=0.13u
 w=0.5u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
-N 220 -930 220 -910 {lab=di1}
-C {lab_pin.sym} 220 -910 3 0 {name=l43 sig_type=std_logic lab=di1}
-N 180 -960 160 -960 {lab=clk}
-C {lab_pin.sym} 160 -960 0 0 {name=l44 sig_type=std_logic lab=clk}
-N 220 -990 220 -1010 {lab=vdda}
-C {lab_pin.sym} 220 -1010 1 0 {name=l45 sig_type=std_logic lab=vdda}
-N 220 -960 240 -960 {lab=vdda}
-C {lab_pin.sym} 240 -960 2 0 {name=l46 sig_type=std_logic lab=vdda}
-T {clears di1 between decisions} 260 -920 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 560 -960 0 0 {name=Mpre4
+C {sg13g2_pr/sg13_lv_pmos.sym} 480 -440 0 1 {name=Mpre4
 l=0.13u
 w=0.5u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
-N 580 -930 580 -910 {lab=di2}
-C {lab_pin.sym} 580 -910 3 0 {name=l47 sig_type=std_logic lab=di2}
-N 540 -960 520 -960 {lab=clk}
-C {lab_pin.sym} 520 -960 0 0 {name=l48 sig_type=std_logic lab=clk}
-N 580 -990 580 -1010 {lab=vdda}
-C {lab_pin.sym} 580 -1010 1 0 {name=l49 sig_type=std_logic lab=vdda}
-N 580 -960 600 -960 {lab=vdda}
-C {lab_pin.sym} 600 -960 2 0 {name=l50 sig_type=std_logic lab=vdda}
-T {clears di2 between decisions} 620 -920 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 920 -960 0 0 {name=Mba1n
+C {sg13g2_pr/sg13_lv_nmos.sym} -420 420 0 0 {name=Mba1n
 l=0.13u
 w=0.5u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
-N 940 -990 940 -1010 {lab=sa}
-C {lab_pin.sym} 940 -1010 1 0 {name=l51 sig_type=std_logic lab=sa}
-N 900 -960 880 -960 {lab=outa}
-C {lab_pin.sym} 880 -960 0 0 {name=l52 sig_type=std_logic lab=outa}
-N 940 -930 940 -910 {lab=vss}
-C {lab_pin.sym} 940 -910 3 0 {name=l53 sig_type=std_logic lab=vss}
-N 940 -960 960 -960 {lab=vss}
-C {lab_pin.sym} 960 -960 2 0 {name=l54 sig_type=std_logic lab=vss}
-T {small equal load on outa} 980 -920 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1280 -960 0 0 {name=Mba1p
+C {sg13g2_pr/sg13_lv_pmos.sym} -420 160 0 0 {name=Mba1p
 l=0.13u
 w=0.75u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
-N 1300 -930 1300 -910 {lab=sa}
-C {lab_pin.sym} 1300 -910 3 0 {name=l55 sig_type=std_logic lab=sa}
-N 1260 -960 1240 -960 {lab=outa}
-C {lab_pin.sym} 1240 -960 0 0 {name=l56 sig_type=std_logic lab=outa}
-N 1300 -990 1300 -1010 {lab=vdda}
-C {lab_pin.sym} 1300 -1010 1 0 {name=l57 sig_type=std_logic lab=vdda}
-N 1300 -960 1320 -960 {lab=vdda}
-C {lab_pin.sym} 1320 -960 2 0 {name=l58 sig_type=std_logic lab=vdda}
-T {small equal load on outa} 1340 -920 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1640 -960 0 0 {name=Mba2n
+C {sg13g2_pr/sg13_lv_nmos.sym} -280 420 0 0 {name=Mba2n
 l=0.13u
 w=0.5u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
-N 1660 -990 1660 -1010 {lab=seta}
-C {lab_pin.sym} 1660 -1010 1 0 {name=l59 sig_type=std_logic lab=seta}
-N 1620 -960 1600 -960 {lab=sa}
-C {lab_pin.sym} 1600 -960 0 0 {name=l60 sig_type=std_logic lab=sa}
-N 1660 -930 1660 -910 {lab=vss}
-C {lab_pin.sym} 1660 -910 3 0 {name=l61 sig_type=std_logic lab=vss}
-N 1660 -960 1680 -960 {lab=vss}
-C {lab_pin.sym} 1680 -960 2 0 {name=l62 sig_type=std_logic lab=vss}
-T {drives one NAND input} 1700 -920 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -960 0 0 {name=Mba2p
+C {sg13g2_pr/sg13_lv_pmos.sym} -280 160 0 0 {name=Mba2p
 l=0.13u
 w=0.75u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
-N 2020 -930 2020 -910 {lab=seta}
-C {lab_pin.sym} 2020 -910 3 0 {name=l63 sig_type=std_logic lab=seta}
-N 1980 -960 1960 -960 {lab=sa}
-C {lab_pin.sym} 1960 -960 0 0 {name=l64 sig_type=std_logic lab=sa}
-N 2020 -990 2020 -1010 {lab=vdda}
-C {lab_pin.sym} 2020 -1010 1 0 {name=l65 sig_type=std_logic lab=vdda}
-N 2020 -960 2040 -960 {lab=vdda}
-C {lab_pin.sym} 2040 -960 2 0 {name=l66 sig_type=std_logic lab=vdda}
-T {drives one NAND input} 2060 -920 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 -740 0 0 {name=Mbb1n
+C {sg13g2_pr/sg13_lv_nmos.sym} 180 420 0 0 {name=Mbb1n
 l=0.13u
 w=0.5u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
-N 220 -770 220 -790 {lab=sb}
-C {lab_pin.sym} 220 -790 1 0 {name=l67 sig_type=std_logic lab=sb}
-N 180 -740 160 -740 {lab=outb}
-C {lab_pin.sym} 160 -740 0 0 {name=l68 sig_type=std_logic lab=outb}
-N 220 -710 220 -690 {lab=vss}
-C {lab_pin.sym} 220 -690 3 0 {name=l69 sig_type=std_logic lab=vss}
-N 220 -740 240 -740 {lab=vss}
-C {lab_pin.sym} 240 -740 2 0 {name=l70 sig_type=std_logic lab=vss}
-T {small equal load on outb} 260 -700 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 560 -740 0 0 {name=Mbb1p
+C {sg13g2_pr/sg13_lv_pmos.sym} 180 160 0 0 {name=Mbb1p
 l=0.13u
 w=0.75u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
-N 580 -710 580 -690 {lab=sb}
-C {lab_pin.sym} 580 -690 3 0 {name=l71 sig_type=std_logic lab=sb}
-N 540 -740 520 -740 {lab=outb}
-C {lab_pin.sym} 520 -740 0 0 {name=l72 sig_type=std_logic lab=outb}
-N 580 -770 580 -790 {lab=vdda}
-C {lab_pin.sym} 580 -790 1 0 {name=l73 sig_type=std_logic lab=vdda}
-N 580 -740 600 -740 {lab=vdda}
-C {lab_pin.sym} 600 -740 2 0 {name=l74 sig_type=std_logic lab=vdda}
-T {small equal load on outb} 620 -700 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 920 -740 0 0 {name=Mbb2n
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 420 0 0 {name=Mbb2n
 l=0.13u
 w=0.5u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
-N 940 -770 940 -790 {lab=setb}
-C {lab_pin.sym} 940 -790 1 0 {name=l75 sig_type=std_logic lab=setb}
-N 900 -740 880 -740 {lab=sb}
-C {lab_pin.sym} 880 -740 0 0 {name=l76 sig_type=std_logic lab=sb}
-N 940 -710 940 -690 {lab=vss}
-C {lab_pin.sym} 940 -690 3 0 {name=l77 sig_type=std_logic lab=vss}
-N 940 -740 960 -740 {lab=vss}
-C {lab_pin.sym} 960 -740 2 0 {name=l78 sig_type=std_logic lab=vss}
-T {drives one NAND input} 980 -700 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1280 -740 0 0 {name=Mbb2p
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 160 0 0 {name=Mbb2p
 l=0.13u
 w=0.75u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
-N 1300 -710 1300 -690 {lab=setb}
-C {lab_pin.sym} 1300 -690 3 0 {name=l79 sig_type=std_logic lab=setb}
-N 1260 -740 1240 -740 {lab=sb}
-C {lab_pin.sym} 1240 -740 0 0 {name=l80 sig_type=std_logic lab=sb}
-N 1300 -770 1300 -790 {lab=vdda}
-C {lab_pin.sym} 1300 -790 1 0 {name=l81 sig_type=std_logic lab=vdda}
-N 1300 -740 1320 -740 {lab=vdda}
-C {lab_pin.sym} 1320 -740 2 0 {name=l82 sig_type=std_logic lab=vdda}
-T {drives one NAND input} 1340 -700 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1640 -740 0 0 {name=Mla1
+C {sg13g2_pr/sg13_lv_pmos.sym} -120 160 0 0 {name=Mla1
 l=0.13u
 w=1.12u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
-N 1660 -710 1660 -690 {lab=q}
-C {lab_pin.sym} 1660 -690 3 0 {name=l83 sig_type=std_logic lab=q}
-N 1620 -740 1600 -740 {lab=seta}
-C {lab_pin.sym} 1600 -740 0 0 {name=l84 sig_type=std_logic lab=seta}
-N 1660 -770 1660 -790 {lab=vdda}
-C {lab_pin.sym} 1660 -790 1 0 {name=l85 sig_type=std_logic lab=vdda}
-N 1660 -740 1680 -740 {lab=vdda}
-C {lab_pin.sym} 1680 -740 2 0 {name=l86 sig_type=std_logic lab=vdda}
-T {standard-cell NAND sizes} 1700 -700 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -740 0 0 {name=Mla2
+C {sg13g2_pr/sg13_lv_pmos.sym} 20 160 0 1 {name=Mla2
 l=0.13u
 w=1.12u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
-N 2020 -710 2020 -690 {lab=q}
-C {lab_pin.sym} 2020 -690 3 0 {name=l87 sig_type=std_logic lab=q}
-N 1980 -740 1960 -740 {lab=qb}
-C {lab_pin.sym} 1960 -740 0 0 {name=l88 sig_type=std_logic lab=qb}
-N 2020 -770 2020 -790 {lab=vdda}
-C {lab_pin.sym} 2020 -790 1 0 {name=l89 sig_type=std_logic lab=vdda}
-N 2020 -740 2040 -740 {lab=vdda}
-C {lab_pin.sym} 2040 -740 2 0 {name=l90 sig_type=std_logic lab=vdda}
-T {standard-cell NAND sizes} 2060 -700 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 -520 0 0 {name=Mla3
+C {sg13g2_pr/sg13_lv_nmos.sym} -120 330 0 0 {name=Mla3
 l=0.13u
 w=0.74u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
-N 220 -550 220 -570 {lab=q}
-C {lab_pin.sym} 220 -570 1 0 {name=l91 sig_type=std_logic lab=q}
-N 180 -520 160 -520 {lab=seta}
-C {lab_pin.sym} 160 -520 0 0 {name=l92 sig_type=std_logic lab=seta}
-N 220 -490 220 -470 {lab=nla}
-C {lab_pin.sym} 220 -470 3 0 {name=l93 sig_type=std_logic lab=nla}
-N 220 -520 240 -520 {lab=vss}
-C {lab_pin.sym} 240 -520 2 0 {name=l94 sig_type=std_logic lab=vss}
-T {standard-cell NAND sizes} 260 -480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 -520 0 0 {name=Mla4
+C {sg13g2_pr/sg13_lv_nmos.sym} -80 420 0 1 {name=Mla4
 l=0.13u
 w=0.74u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
-N 580 -550 580 -570 {lab=nla}
-C {lab_pin.sym} 580 -570 1 0 {name=l95 sig_type=std_logic lab=nla}
-N 540 -520 520 -520 {lab=qb}
-C {lab_pin.sym} 520 -520 0 0 {name=l96 sig_type=std_logic lab=qb}
-N 580 -490 580 -470 {lab=vss}
-C {lab_pin.sym} 580 -470 3 0 {name=l97 sig_type=std_logic lab=vss}
-N 580 -520 600 -520 {lab=vss}
-C {lab_pin.sym} 600 -520 2 0 {name=l98 sig_type=std_logic lab=vss}
-T {standard-cell NAND sizes} 620 -480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 920 -520 0 0 {name=Mlb1
+C {sg13g2_pr/sg13_lv_pmos.sym} 480 160 0 0 {name=Mlb1
 l=0.13u
 w=1.12u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
-N 940 -490 940 -470 {lab=qb}
-C {lab_pin.sym} 940 -470 3 0 {name=l99 sig_type=std_logic lab=qb}
-N 900 -520 880 -520 {lab=setb}
-C {lab_pin.sym} 880 -520 0 0 {name=l100 sig_type=std_logic lab=setb}
-N 940 -550 940 -570 {lab=vdda}
-C {lab_pin.sym} 940 -570 1 0 {name=l101 sig_type=std_logic lab=vdda}
-N 940 -520 960 -520 {lab=vdda}
-C {lab_pin.sym} 960 -520 2 0 {name=l102 sig_type=std_logic lab=vdda}
-T {standard-cell NAND sizes} 980 -480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1280 -520 0 0 {name=Mlb2
+C {sg13g2_pr/sg13_lv_pmos.sym} 620 160 0 1 {name=Mlb2
 l=0.13u
 w=1.12u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
-N 1300 -490 1300 -470 {lab=qb}
-C {lab_pin.sym} 1300 -470 3 0 {name=l103 sig_type=std_logic lab=qb}
-N 1260 -520 1240 -520 {lab=q}
-C {lab_pin.sym} 1240 -520 0 0 {name=l104 sig_type=std_logic lab=q}
-N 1300 -550 1300 -570 {lab=vdda}
-C {lab_pin.sym} 1300 -570 1 0 {name=l105 sig_type=std_logic lab=vdda}
-N 1300 -520 1320 -520 {lab=vdda}
-C {lab_pin.sym} 1320 -520 2 0 {name=l106 sig_type=std_logic lab=vdda}
-T {standard-cell NAND sizes} 1340 -480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1640 -520 0 0 {name=Mlb3
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 330 0 0 {name=Mlb3
 l=0.13u
 w=0.74u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
-N 1660 -550 1660 -570 {lab=qb}
-C {lab_pin.sym} 1660 -570 1 0 {name=l107 sig_type=std_logic lab=qb}
-N 1620 -520 1600 -520 {lab=setb}
-C {lab_pin.sym} 1600 -520 0 0 {name=l108 sig_type=std_logic lab=setb}
-N 1660 -490 1660 -470 {lab=nlb}
-C {lab_pin.sym} 1660 -470 3 0 {name=l109 sig_type=std_logic lab=nlb}
-N 1660 -520 1680 -520 {lab=vss}
-C {lab_pin.sym} 1680 -520 2 0 {name=l110 sig_type=std_logic lab=vss}
-T {standard-cell NAND sizes} 1700 -480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -520 0 0 {name=Mlb4
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 420 0 1 {name=Mlb4
 l=0.13u
 w=0.74u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
-N 2020 -550 2020 -570 {lab=nlb}
-C {lab_pin.sym} 2020 -570 1 0 {name=l111 sig_type=std_logic lab=nlb}
-N 1980 -520 1960 -520 {lab=q}
-C {lab_pin.sym} 1960 -520 0 0 {name=l112 sig_type=std_logic lab=q}
-N 2020 -490 2020 -470 {lab=vss}
-C {lab_pin.sym} 2020 -470 3 0 {name=l113 sig_type=std_logic lab=vss}
-N 2020 -520 2040 -520 {lab=vss}
-C {lab_pin.sym} 2040 -520 2 0 {name=l114 sig_type=std_logic lab=vss}
-T {standard-cell NAND sizes} 2060 -480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 -300 0 0 {name=Mon
+C {sg13g2_pr/sg13_lv_nmos.sym} 820 420 0 0 {name=Mon
 l=0.13u
 w=0.74u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
-N 220 -330 220 -350 {lab=dec}
-C {lab_pin.sym} 220 -350 1 0 {name=l115 sig_type=std_logic lab=dec}
-N 180 -300 160 -300 {lab=qb}
-C {lab_pin.sym} 160 -300 0 0 {name=l116 sig_type=std_logic lab=qb}
-N 220 -270 220 -250 {lab=vss}
-C {lab_pin.sym} 220 -250 3 0 {name=l117 sig_type=std_logic lab=vss}
-N 220 -300 240 -300 {lab=vss}
-C {lab_pin.sym} 240 -300 2 0 {name=l118 sig_type=std_logic lab=vss}
-T {drives dec wire and one buffer} 260 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 560 -300 0 0 {name=Mop
+C {sg13g2_pr/sg13_lv_pmos.sym} 820 160 0 0 {name=Mop
 l=0.13u
 w=1.12u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
-N 580 -270 580 -250 {lab=dec}
-C {lab_pin.sym} 580 -250 3 0 {name=l119 sig_type=std_logic lab=dec}
-N 540 -300 520 -300 {lab=qb}
-C {lab_pin.sym} 520 -300 0 0 {name=l120 sig_type=std_logic lab=qb}
-N 580 -330 580 -350 {lab=vdda}
-C {lab_pin.sym} 580 -350 1 0 {name=l121 sig_type=std_logic lab=vdda}
-N 580 -300 600 -300 {lab=vdda}
-C {lab_pin.sym} 600 -300 2 0 {name=l122 sig_type=std_logic lab=vdda}
-T {drives dec wire and one buffer} 620 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 920 -300 0 0 {name=Cw_clk model=cparasitic C=6f spiceprefix=X}
-N 920 -330 920 -350 {lab=clk}
-C {lab_pin.sym} 920 -350 1 0 {name=l123 sig_type=std_logic lab=clk}
-N 920 -270 920 -250 {lab=vss}
-C {lab_pin.sym} 920 -250 3 0 {name=l124 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1280 -300 0 0 {name=Cw_inp model=cparasitic C=4f spiceprefix=X}
-N 1280 -330 1280 -350 {lab=inp}
-C {lab_pin.sym} 1280 -350 1 0 {name=l125 sig_type=std_logic lab=inp}
-N 1280 -270 1280 -250 {lab=vss}
-C {lab_pin.sym} 1280 -250 3 0 {name=l126 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1640 -300 0 0 {name=Cw_ref model=cparasitic C=3f spiceprefix=X}
-N 1640 -330 1640 -350 {lab=ref}
-C {lab_pin.sym} 1640 -350 1 0 {name=l127 sig_type=std_logic lab=ref}
-N 1640 -270 1640 -250 {lab=vss}
-C {lab_pin.sym} 1640 -250 3 0 {name=l128 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2000 -300 0 0 {name=Cw_tail model=cparasitic C=1f spiceprefix=X}
-N 2000 -330 2000 -350 {lab=tail}
-C {lab_pin.sym} 2000 -350 1 0 {name=l129 sig_type=std_logic lab=tail}
-N 2000 -270 2000 -250 {lab=vss}
-C {lab_pin.sym} 2000 -250 3 0 {name=l130 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 200 -80 0 0 {name=Cw_di1 model=cparasitic C=1f spiceprefix=X}
-N 200 -110 200 -130 {lab=di1}
-C {lab_pin.sym} 200 -130 1 0 {name=l131 sig_type=std_logic lab=di1}
-N 200 -50 200 -30 {lab=vss}
-C {lab_pin.sym} 200 -30 3 0 {name=l132 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 560 -80 0 0 {name=Cw_di2 model=cparasitic C=1f spiceprefix=X}
-N 560 -110 560 -130 {lab=di2}
-C {lab_pin.sym} 560 -130 1 0 {name=l133 sig_type=std_logic lab=di2}
-N 560 -50 560 -30 {lab=vss}
-C {lab_pin.sym} 560 -30 3 0 {name=l134 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 920 -80 0 0 {name=Cw_outa model=cparasitic C=2f spiceprefix=X}
-N 920 -110 920 -130 {lab=outa}
-C {lab_pin.sym} 920 -130 1 0 {name=l135 sig_type=std_logic lab=outa}
-N 920 -50 920 -30 {lab=vss}
-C {lab_pin.sym} 920 -30 3 0 {name=l136 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1280 -80 0 0 {name=Cw_outb model=cparasitic C=2f spiceprefix=X}
-N 1280 -110 1280 -130 {lab=outb}
-C {lab_pin.sym} 1280 -130 1 0 {name=l137 sig_type=std_logic lab=outb}
-N 1280 -50 1280 -30 {lab=vss}
-C {lab_pin.sym} 1280 -30 3 0 {name=l138 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1640 -80 0 0 {name=Cw_seta model=cparasitic C=1f spiceprefix=X}
-N 1640 -110 1640 -130 {lab=seta}
-C {lab_pin.sym} 1640 -130 1 0 {name=l139 sig_type=std_logic lab=seta}
-N 1640 -50 1640 -30 {lab=vss}
-C {lab_pin.sym} 1640 -30 3 0 {name=l140 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2000 -80 0 0 {name=Cw_setb model=cparasitic C=1f spiceprefix=X}
-N 2000 -110 2000 -130 {lab=setb}
-C {lab_pin.sym} 2000 -130 1 0 {name=l141 sig_type=std_logic lab=setb}
-N 2000 -50 2000 -30 {lab=vss}
-C {lab_pin.sym} 2000 -30 3 0 {name=l142 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 200 140 0 0 {name=Cw_q model=cparasitic C=1f spiceprefix=X}
-N 200 110 200 90 {lab=q}
-C {lab_pin.sym} 200 90 1 0 {name=l143 sig_type=std_logic lab=q}
-N 200 170 200 190 {lab=vss}
-C {lab_pin.sym} 200 190 3 0 {name=l144 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 560 140 0 0 {name=Cw_qb model=cparasitic C=1.5f spiceprefix=X}
-N 560 110 560 90 {lab=qb}
-C {lab_pin.sym} 560 90 1 0 {name=l145 sig_type=std_logic lab=qb}
-N 560 170 560 190 {lab=vss}
-C {lab_pin.sym} 560 190 3 0 {name=l146 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 920 140 0 0 {name=Cw_dec model=cparasitic C=5f spiceprefix=X}
-N 920 110 920 90 {lab=dec}
-C {lab_pin.sym} 920 90 1 0 {name=l147 sig_type=std_logic lab=dec}
-N 920 170 920 190 {lab=vss}
-C {lab_pin.sym} 920 190 3 0 {name=l148 sig_type=std_logic lab=vss}
-T {Estimated wire loads until the cell is drawn} 200 -380 0 0 0.3 0.3 {}
-T {Generated by xschem/gen/strongarm_cell.py. Edit the script and run it again, not this file} -100 -1500 0 0 0.3 0.3 {}
-C {iopin.sym} -100 -1400 0 0 {name=p1 lab=vdda}
-C {iopin.sym} -100 -1360 0 0 {name=p2 lab=vss}
-C {ipin.sym} -100 -1320 0 0 {name=p3 lab=clk}
-C {ipin.sym} -100 -1280 0 0 {name=p4 lab=inp}
-C {opin.sym} -100 -1240 0 0 {name=p5 lab=dec}
+C {sg13g2_pr/cap_cpara.sym} -420 700 0 0 {name=Cw_clk model=cparasitic C=6f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} -320 700 0 0 {name=Cw_inp model=cparasitic C=4f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} -220 700 0 0 {name=Cw_ref model=cparasitic C=3f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} -120 700 0 0 {name=Cw_tail model=cparasitic C=1f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} -20 700 0 0 {name=Cw_di1 model=cparasitic C=1f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 80 700 0 0 {name=Cw_di2 model=cparasitic C=1f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 180 700 0 0 {name=Cw_outa model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 280 700 0 0 {name=Cw_outb model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 380 700 0 0 {name=Cw_seta model=cparasitic C=1f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 480 700 0 0 {name=Cw_setb model=cparasitic C=1f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 580 700 0 0 {name=Cw_q model=cparasitic C=1f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 680 700 0 0 {name=Cw_qb model=cparasitic C=1.5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 780 700 0 0 {name=Cw_dec model=cparasitic C=5f spiceprefix=X}
+T {StrongARM comparator with set-reset latch} -560 -680 0 0 0.5 0.5 {}
+T {dec is high when inp is above ref. clk low resets outa, outb, di1 and di2 to vdda, clk high fires the tail.} -560 -630 0 0 0.25 0.25 {}
+T {Wire loads are estimates until the cell is drawn.} -560 -600 0 0 0.25 0.25 {}
+N -560 -500 800 -500 {lab=vdda}
+N -560 -120 800 -120 {lab=vss}
+T {Reset} -520 -560 0 0 0.3 0.3 {}
+T {Regeneration} -160 -560 0 0 0.3 0.3 {}
+T {Reset} 300 -560 0 0 0.3 0.3 {}
+T {Threshold divider} 600 -560 0 0 0.3 0.3 {}
+N -460 -440 -460 -500 {lab=vdda}
+N -460 -410 -460 -290 {lab=di1}
+N -460 -290 -160 -290 {lab=di1}
+N -500 -440 -540 -440 {lab=clk}
+C {lab_pin.sym} -540 -440 0 0 {name=l1 sig_type=std_logic lab=clk}
+C {lab_pin.sym} -460 -290 0 0 {name=l2 sig_type=std_logic lab=di1}
+T {clears di1 between decisions} -540 -390 0 0 0.2 0.2 {}
+N -280 -440 -280 -500 {lab=vdda}
+N -280 -410 -160 -410 {lab=outa}
+N -320 -440 -360 -440 {lab=clk}
+C {lab_pin.sym} -360 -440 0 0 {name=l3 sig_type=std_logic lab=clk}
+T {resets outa within 1 ns} -360 -390 0 0 0.2 0.2 {}
+N -160 -440 -160 -500 {lab=vdda}
+N 160 -440 160 -500 {lab=vdda}
+C {lab_pin.sym} -160 -340 0 0 {name=l4 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 160 -340 2 0 {name=l5 sig_type=std_logic lab=vss}
+N -160 -410 -160 -370 {lab=outa}
+N 160 -410 160 -370 {lab=outb}
+N -120 -440 -120 -340 {lab=outb}
+N 120 -440 120 -340 {lab=outa}
+N -120 -400 160 -400 {lab=outb}
+N -160 -380 120 -380 {lab=outa}
+C {lab_pin.sym} -160 -380 0 0 {name=l6 sig_type=std_logic lab=outa}
+C {lab_pin.sym} 160 -400 2 0 {name=l7 sig_type=std_logic lab=outb}
+T {2u/0.13u on both latch pairs for strong regeneration} -110 -590 0 0 0.2 0.2 {}
+C {lab_pin.sym} -160 -240 2 0 {name=l8 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 160 -240 0 0 {name=l9 sig_type=std_logic lab=vss}
+N -160 -310 -160 -270 {lab=di1}
+N 160 -310 160 -270 {lab=di2}
+N -260 -240 -200 -240 {lab=inp}
+T {input pair 1u/0.26u, small gate charge for low kickback} -400 -210 0 0 0.2 0.2 {}
+N -160 -210 -160 -200 {lab=tail}
+N -160 -200 160 -200 {lab=tail}
+N 160 -210 160 -200 {lab=tail}
+N 0 -200 0 -190 {lab=tail}
+C {lab_pin.sym} -160 -200 0 0 {name=l10 sig_type=std_logic lab=tail}
+N 0 -160 0 -120 {lab=vss}
+N -100 -160 -40 -160 {lab=clk}
+T {tail 2u/0.13u turns on fast and sets the decision time} 60 -180 0 0 0.2 0.2 {}
+N 280 -440 280 -500 {lab=vdda}
+N 280 -410 160 -410 {lab=outb}
+N 320 -440 360 -440 {lab=clk}
+C {lab_pin.sym} 360 -440 2 0 {name=l11 sig_type=std_logic lab=clk}
+T {resets outb within 1 ns} 200 -390 0 0 0.2 0.2 {}
+N 460 -440 460 -500 {lab=vdda}
+N 460 -410 460 -290 {lab=di2}
+N 460 -290 160 -290 {lab=di2}
+N 500 -440 540 -440 {lab=clk}
+C {lab_pin.sym} 540 -440 2 0 {name=l12 sig_type=std_logic lab=clk}
+C {lab_pin.sym} 460 -290 2 0 {name=l13 sig_type=std_logic lab=di2}
+T {clears di2 between decisions} 380 -390 0 0 0.2 0.2 {}
+N 640 -440 640 -500 {lab=vdda}
+N 640 -380 640 -240 {lab=ref}
+N 640 -180 640 -120 {lab=vss}
+N 760 -180 760 -120 {lab=vss}
+N 200 -240 760 -240 {lab=ref}
+C {lab_pin.sym} 560 -240 2 0 {name=l14 sig_type=std_logic lab=ref}
+T {7/20 of 80k, 15 uA at 1.2 V} 680 -440 0 0 0.2 0.2 {}
+T {13/20 of 80k, ref at 0.65 vdda} 560 -170 0 0 0.2 0.2 {}
+T {1 pF holds ref within 2 mV of kickback} 690 -290 0 0 0.2 0.2 {}
+T {Buffers} -480 40 0 0 0.3 0.3 {}
+T {NAND to q} -140 40 0 0 0.3 0.3 {}
+T {Buffers} 120 40 0 0 0.3 0.3 {}
+T {NAND to qb} 460 40 0 0 0.3 0.3 {}
+T {Output driver} 780 40 0 0 0.3 0.3 {}
+N -480 100 880 100 {lab=vdda}
+N -480 480 880 480 {lab=vss}
+C {lab_pin.sym} -480 100 0 0 {name=l15 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} -480 480 0 0 {name=l16 sig_type=std_logic lab=vss}
+N -400 160 -400 100 {lab=vdda}
+N -400 420 -400 480 {lab=vss}
+N -400 190 -400 390 {lab=sa}
+N -440 160 -440 420 {lab=outa}
+N -480 290 -440 290 {lab=outa}
+C {lab_pin.sym} -480 290 0 0 {name=l17 sig_type=std_logic lab=outa}
+N -260 160 -260 100 {lab=vdda}
+N -260 420 -260 480 {lab=vss}
+N -260 190 -260 390 {lab=seta}
+N -300 160 -300 420 {lab=sa}
+N -400 290 -300 290 {lab=sa}
+C {lab_pin.sym} -350 290 2 0 {name=l18 sig_type=std_logic lab=sa}
+N -260 290 -140 290 {lab=seta}
+C {lab_pin.sym} -220 290 2 0 {name=l19 sig_type=std_logic lab=seta}
+T {first inverter: small equal load on outa and outb} -480 520 0 0 0.2 0.2 {}
+T {second inverter: drives one NAND input} -480 545 0 0 0.2 0.2 {}
+C {lab_pin.sym} -100 330 2 0 {name=l20 sig_type=std_logic lab=vss}
+N -100 160 -100 100 {lab=vdda}
+N 0 160 0 100 {lab=vdda}
+N -100 190 0 190 {lab=q}
+N -100 190 -100 300 {lab=q}
+N -100 360 -100 390 {lab=nla}
+N -100 420 -100 480 {lab=vss}
+N -140 160 -140 330 {lab=seta}
+N 40 160 40 420 {lab=qb}
+N -60 420 40 420 {lab=qb}
+C {lab_pin.sym} 40 420 2 0 {name=l21 sig_type=std_logic lab=qb}
+C {lab_pin.sym} -100 240 2 0 {name=l22 sig_type=std_logic lab=q}
+C {lab_pin.sym} -100 375 0 0 {name=l23 sig_type=std_logic lab=nla}
+N 200 160 200 100 {lab=vdda}
+N 200 420 200 480 {lab=vss}
+N 200 190 200 390 {lab=sb}
+N 160 160 160 420 {lab=outb}
+N 120 290 160 290 {lab=outb}
+C {lab_pin.sym} 120 290 0 0 {name=l24 sig_type=std_logic lab=outb}
+N 340 160 340 100 {lab=vdda}
+N 340 420 340 480 {lab=vss}
+N 340 190 340 390 {lab=setb}
+N 300 160 300 420 {lab=sb}
+N 200 290 300 290 {lab=sb}
+C {lab_pin.sym} 250 290 2 0 {name=l25 sig_type=std_logic lab=sb}
+N 340 290 460 290 {lab=setb}
+C {lab_pin.sym} 380 290 2 0 {name=l26 sig_type=std_logic lab=setb}
+C {lab_pin.sym} 500 330 2 0 {name=l27 sig_type=std_logic lab=vss}
+N 500 160 500 100 {lab=vdda}
+N 600 160 600 100 {lab=vdda}
+N 500 190 600 190 {lab=qb}
+N 500 190 500 300 {lab=qb}
+N 500 360 500 390 {lab=nlb}
+N 500 420 500 480 {lab=vss}
+N 460 160 460 330 {lab=setb}
+N 640 160 640 420 {lab=q}
+N 540 420 640 420 {lab=q}
+C {lab_pin.sym} 640 420 2 0 {name=l28 sig_type=std_logic lab=q}
+C {lab_pin.sym} 500 240 2 0 {name=l29 sig_type=std_logic lab=qb}
+C {lab_pin.sym} 500 375 0 0 {name=l30 sig_type=std_logic lab=nlb}
+T {NAND gates at standard-cell sizes, 1.12u and 0.74u} -140 520 0 0 0.2 0.2 {}
+N 840 160 840 100 {lab=vdda}
+N 840 420 840 480 {lab=vss}
+N 840 190 840 390 {lab=dec}
+N 800 160 800 420 {lab=qb}
+N 760 290 800 290 {lab=qb}
+C {lab_pin.sym} 760 290 0 0 {name=l31 sig_type=std_logic lab=qb}
+N 840 290 920 290 {lab=dec}
+T {drives the dec wire and one buffer} 720 520 0 0 0.2 0.2 {}
+T {Estimated wire loads} -480 600 0 0 0.3 0.3 {}
+N -480 760 880 760 {lab=vss}
+C {lab_pin.sym} -480 760 0 0 {name=l32 sig_type=std_logic lab=vss}
+N -420 640 -420 670 {lab=clk}
+C {lab_pin.sym} -420 640 1 0 {name=l33 sig_type=std_logic lab=clk}
+N -420 730 -420 760 {lab=vss}
+N -320 640 -320 670 {lab=inp}
+C {lab_pin.sym} -320 640 1 0 {name=l34 sig_type=std_logic lab=inp}
+N -320 730 -320 760 {lab=vss}
+N -220 640 -220 670 {lab=ref}
+C {lab_pin.sym} -220 640 1 0 {name=l35 sig_type=std_logic lab=ref}
+N -220 730 -220 760 {lab=vss}
+N -120 640 -120 670 {lab=tail}
+C {lab_pin.sym} -120 640 1 0 {name=l36 sig_type=std_logic lab=tail}
+N -120 730 -120 760 {lab=vss}
+N -20 640 -20 670 {lab=di1}
+C {lab_pin.sym} -20 640 1 0 {name=l37 sig_type=std_logic lab=di1}
+N -20 730 -20 760 {lab=vss}
+N 80 640 80 670 {lab=di2}
+C {lab_pin.sym} 80 640 1 0 {name=l38 sig_type=std_logic lab=di2}
+N 80 730 80 760 {lab=vss}
+N 180 640 180 670 {lab=outa}
+C {lab_pin.sym} 180 640 1 0 {name=l39 sig_type=std_logic lab=outa}
+N 180 730 180 760 {lab=vss}
+N 280 640 280 670 {lab=outb}
+C {lab_pin.sym} 280 640 1 0 {name=l40 sig_type=std_logic lab=outb}
+N 280 730 280 760 {lab=vss}
+N 380 640 380 670 {lab=seta}
+C {lab_pin.sym} 380 640 1 0 {name=l41 sig_type=std_logic lab=seta}
+N 380 730 380 760 {lab=vss}
+N 480 640 480 670 {lab=setb}
+C {lab_pin.sym} 480 640 1 0 {name=l42 sig_type=std_logic lab=setb}
+N 480 730 480 760 {lab=vss}
+N 580 640 580 670 {lab=q}
+C {lab_pin.sym} 580 640 1 0 {name=l43 sig_type=std_logic lab=q}
+N 580 730 580 760 {lab=vss}
+N 680 640 680 670 {lab=qb}
+C {lab_pin.sym} 680 640 1 0 {name=l44 sig_type=std_logic lab=qb}
+N 680 730 680 760 {lab=vss}
+N 780 640 780 670 {lab=dec}
+C {lab_pin.sym} 780 640 1 0 {name=l45 sig_type=std_logic lab=dec}
+N 780 730 780 760 {lab=vss}
