@@ -91,8 +91,14 @@ mc: all
 calsim: all
 	$(SIGNOFF) sim $(CONFIG) calsim --corner $(CORNER) --samples 0
 
-model flow datasheet:
+model flow:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
+
+# from the last sign-off runs, which are made first where there are none
+datasheet: all
+	test -f build/signoff/lna_core/report.json || $(SIGNOFF) run signoff/lna_core.toml
+	test -f build/signoff/quolna/report.json || $(SIGNOFF) run $(CONFIG)
+	$(PYTHON) scripts/datasheet.py
 
 clean:
 	rm -rf build

@@ -1,0 +1,509 @@
+# Writes doc/datasheet.rst and its plots doc/datasheet_*.png from the last sign-off run (make datasheet)
+import argparse
+import io
+import pathlib
+import sys
+import textwrap
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+from PIL import Image  # noqa: E402
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "python"))
+
+from datasheet_data import (DatasheetError, by_corner, by_sample, limit_text, netlist_source,  # noqa: E402
+                            read_config, read_curves, read_model_points, read_printed, read_table,
+                            read_values, run_identity, spread, worst)
+
+CONFIG = "signoff/quolna.toml"
+CORE_CONFIG = "signoff/lna_core.toml"
+PNG_LIMIT = 100_000
+
+# a curve must agree with the figure that its own run printed
+AGREE_DB = 0.01
+
+RF_ROWS = ["s21", "nf", "s11", "rollett_k", "delta", "s21_frozen", "rollett_k_frozen"]
+CIRCUIT_ROWS = ["function", "power", "cal_cycles", "startup", "bias_stability"]
+CALIBRATION_ROWS = ["dac_range_low", "dac_range_high", "dac_half_lsb", "cal_range_end"]
+MISMATCH_ROWS = ["rollett_k_mismatch", "s21_mismatch"]
+
+NAMES = {
+    "s21": "S21 at 60 GHz",
+    "nf": "noise figure at 60 GHz",
+    "s11": "largest S11, 57 to 64 GHz",
+    "rollett_k": "smallest Rollett K, 1 to 120 GHz",
+    "delta": "largest abs(delta), 1 to 120 GHz",
+    "s21_frozen": "S21 at 60 GHz, code found at the far temperature",
+    "rollett_k_frozen": "smallest K, code found at the far temperature",
+    "function": "gain at 60 GHz after calibration",
+    "power": "analog supply power after calibration",
+    "cal_cycles": "clock cycles from reset release to cal_done",
+    "startup": "reference start-up from vdda at 90%",
+    "bias_stability": "replica overshoot on the MSB trial step",
+    "dac_range_low": "DAC codes to spare below the code needed",
+    "dac_range_high": "DAC codes to spare above the code needed",
+    "dac_half_lsb": "half a DAC step against the reference",
+    "cal_range_end": "range_end after calibration",
+    "rollett_k_mismatch": "smallest Rollett K, 1 to 120 GHz",
+    "s21_mismatch": "S21 at 60 GHz",
+}
+
+PORTS = [
+    ("rf_in", "input", "RF input, 50 ohm, DC-grounded through the input transformer"),
+    ("rf_out", "output", "RF output, 50 ohm, DC-grounded through the output transformer"),
+    ("vdda", "supply", "gain stages, bias DAC and comparator"),
+    ("vddd", "supply", "calibration logic, at the voltage of vdda"),
+    ("vss", "ground", "common ground"),
+    ("iref", "input", "reference current into the replica collector, 2.0 mA, at most 10 pF on the pin"),
+    ("clk", "input", "calibration clock, 50 MHz"),
+    ("rst_n", "input", "active-low reset, released at least 1 us after vdda passes 90%"),
+    ("cal_done", "output", "high once the calibration code is final"),
+]
+
+
+class Run:
+    """One sign-off run folder and the configuration that it ran."""
+
+    def __init__(self, folder, config):
+        self.folder = pathlib.Path(folder)
+        self.config_name = config
+        self.identity = run_identity(self.folder / "report.json", ROOT)
+        self.values = read_values(self.folder / "spec" / "values.csv")
+        self.status = read_table(self.folder / "spec" / "table.md")
+        self.config = read_config(ROOT / config)
+        self.specs = {spec["name"]: spec for spec in self.config["spec"]}
+        self.corners = [corner["name"] for corner in self.config["corner"]]
+
+    def run_folder(self, bench, corner):
+        folder = self.folder / "spec" / bench / corner
+        if not folder.is_dir():
+            raise DatasheetError(f"{folder}: missing")
+        return folder
+
+    def printed(self, bench, corner, name):
+        return read_printed(self.run_folder(bench, corner) / "run.log", name)
+
+    def source(self, bench):
+        return netlist_source(self.run_folder(bench, "typ") / "cells.spice")
+
+    def row_status(self, name):
+        about = self.specs[name]["about"]
+        found = self.status.get(about)
+        if not found:
+            raise DatasheetError(f"row {name} is not in {self.folder}/spec/table.md")
+        return found[0].split(" on the ")[0]
+
+    def corner_figures(self, name):
+        figures = by_corner(self.values, name)
+        if not figures:
+            raise DatasheetError(f"row {name} has no figure in {self.folder}/spec/values.csv")
+        return figures
+
+    def describe(self):
+        ident = self.identity
+        dirty = " with uncommitted changes" if ident["dirty"] else ""
+        return (f"``signoff run {self.config_name}`` on commit {ident['commit']}{dirty}, "
+                f"report of {ident['date']}, verdict {ident['verdict']}")
+
+
+def number(value):
+    if value is None:
+        return ""
+    if float(value).is_integer() or abs(value) >= 100:
+        return f"{value:.0f}"
+    return f"{value:#.3g}".rstrip(".")
+
+
+def reflow(text, width=96):
+    """Rewraps the plain paragraphs; tables, lists, directives and headings stay as they are."""
+    blocks = text.split("\n\n")
+    out = []
+    for block in blocks:
+        lines = block.split("\n")
+        plain = all(line and line[0] not in "=-. " and not line.startswith("..") for line in lines)
+        heading = len(lines) == 2 and set(lines[1]) <= set("=-")
+        out.append(textwrap.fill(" ".join(lines), width) if plain and not heading else block)
+    return "\n\n".join(out)
+
+
+def save(figure, path):
+    """PNG with a small palette, so that a plot stays well under the size limit."""
+    buffer = io.BytesIO()
+    figure.tight_layout()
+    figure.savefig(buffer, format="png", dpi=90)
+    plt.close(figure)
+    buffer.seek(0)
+    Image.open(buffer).convert("RGB").quantize(colors=64).save(path, optimize=True)
+    size = path.stat().st_size
+    if size > PNG_LIMIT:
+        raise DatasheetError(f"{path}: {size} bytes, more than {PNG_LIMIT}")
+    return path
+
+
+def axes(title, xlabel, ylabel):
+    figure, axis = plt.subplots(figsize=(6.4, 3.4))
+    axis.set_title(title, fontsize=10)
+    axis.set_xlabel(xlabel)
+    axis.set_ylabel(ylabel)
+    axis.grid(True, color="#dddddd")
+    return figure, axis
+
+
+def style(run, corner):
+    """One colour a corner, dashed for the crossings of our own."""
+    index = run.corners.index(corner)
+    return {"color": f"C{index}", "ls": "-" if index < 4 else "--", "label": corner, "lw": 1}
+
+
+def at(curve, scale, value, column):
+    """A curve's value at an exact point of its scale."""
+    hits = np.flatnonzero(np.isclose(curve[scale], value, rtol=1e-9, atol=0))
+    if len(hits) != 1:
+        raise DatasheetError(f"the curve has no single point at {scale} {value:g}")
+    return curve[column][hits[0]]
+
+
+# plots
+
+def frequency_plots(run, out):
+    s21 = run.corner_figures("s21")
+    nf = run.corner_figures("nf")
+    curves, noise = {}, {}
+    for corner in run.corners:
+        folder = run.run_folder("sp", corner)
+        curves[corner] = read_curves(folder / "sp_curves.txt", ["frequency", "s21db", "s11db", "rollett"])
+        noise[corner] = read_curves(folder / "nf_curve.txt", ["frequency", "nf_band"])
+        if abs(at(curves[corner], "frequency", 60e9, "s21db") - s21[corner]) > AGREE_DB:
+            raise DatasheetError(f"{folder}/sp_curves.txt does not give the run's S21 at 60 GHz")
+        if abs(at(noise[corner], "frequency", 60e9, "nf_band") - nf[corner]) > AGREE_DB:
+            raise DatasheetError(f"{folder}/nf_curve.txt does not give the run's NF at 60 GHz")
+
+    figure, axis = axes("S21 at the calibrated bias", "frequency (GHz)", "S21 (dB)")
+    for corner, curve in curves.items():
+        axis.plot(curve["frequency"] / 1e9, curve["s21db"], **style(run, corner))
+    axis.axhline(run.specs["s21"]["min"], color="k", ls="--", lw=0.8)
+    axis.set_xlim(0, 120)
+    axis.set_ylim(-30, 25)
+    axis.legend(fontsize=7, ncol=2)
+    save(figure, out / "datasheet_s21.png")
+
+    figure, axis = axes("S11 at the calibrated bias", "frequency (GHz)", "S11 (dB)")
+    for corner, curve in curves.items():
+        axis.plot(curve["frequency"] / 1e9, curve["s11db"], **style(run, corner))
+    axis.axhline(run.specs["s11"]["max"], color="k", ls="--", lw=0.8)
+    axis.axvspan(57, 64, color="#eeeeee")
+    axis.set_xlim(40, 80)
+    axis.legend(fontsize=7, ncol=2)
+    save(figure, out / "datasheet_s11.png")
+
+    figure, axis = axes("Noise figure, 50 ohm source at 290 K", "frequency (GHz)", "NF (dB)")
+    for corner, curve in noise.items():
+        axis.plot(curve["frequency"] / 1e9, curve["nf_band"], marker="o", ms=3, **style(run, corner))
+    axis.axhline(run.specs["nf"]["max"], color="k", ls="--", lw=0.8)
+    axis.legend(fontsize=7, ncol=2)
+    save(figure, out / "datasheet_nf.png")
+
+    figure, axis = axes("Rollett stability factor", "frequency (GHz)", "K")
+    for corner, curve in curves.items():
+        axis.semilogy(curve["frequency"] / 1e9, curve["rollett"], **style(run, corner))
+    axis.axhline(run.specs["rollett_k"]["min"], color="k", ls="--", lw=0.8)
+    axis.set_xlim(0, 120)
+    axis.set_ylim(0.5, 1e3)
+    axis.legend(fontsize=7, ncol=2)
+    save(figure, out / "datasheet_k.png")
+
+
+def calibration_plot(run, out):
+    folder = run.run_folder("calsim", "typ")
+    trace = read_curves(folder / "cal_trace.txt", ["time", "code", "half", "replica_a", "reference_a", "cs_v"])
+    trace["code"] = np.rint(trace["code"])
+    if trace["code"][-1] != run.printed("calsim", "typ", "code"):
+        raise DatasheetError(f"{folder}/cal_trace.txt does not end at the run's code")
+    vdd = run.config["corner"][run.corners.index("typ")]["vdd"]
+    time_us = trace["time"] * 1e6
+    shown = time_us >= 1.05
+
+    figure, (top, middle, bottom) = plt.subplots(3, 1, figsize=(6.4, 5.4), sharex=True)
+    top.set_title("Calibration at typ", fontsize=10)
+    top.step(time_us[shown], trace["code"][shown] + 0.5 * trace["half"][shown], where="post", lw=1)
+    top.set_ylabel("code, half as 0.5")
+    middle.plot(time_us[shown], trace["cs_v"][shown], lw=1, label="cs (comparator input)")
+    middle.axhline(0.65 * vdd, color="k", ls="--", lw=0.8, label="decision voltage")
+    middle.set_ylabel("voltage (V)")
+    middle.legend(fontsize=7, loc="lower right")
+    bottom.plot(time_us[shown], trace["replica_a"][shown] * 1e3, lw=1, label="replica")
+    bottom.plot(time_us[shown], trace["reference_a"][shown] * 1e3, lw=1, ls="--", label="reference")
+    bottom.set_ylim(0, 4)
+    bottom.set_xlabel("time (us)")
+    bottom.set_ylabel("current (mA)")
+    bottom.legend(fontsize=7, loc="lower right")
+    for axis in (top, middle, bottom):
+        axis.grid(True, color="#dddddd")
+    save(figure, out / "datasheet_calibration.png")
+
+
+def model_points(run):
+    points = {corner: read_model_points(run.run_folder("model", corner) / "model_points.csv")
+              for corner in run.corners}
+    errors = run.corner_figures("model_agreement")
+    for corner, point in points.items():
+        difference = abs(point["model_s21_db"] - point["transistor_s21_db"])
+        if abs(difference - errors[corner]) > AGREE_DB:
+            raise DatasheetError(f"model_points.csv at {corner} does not give the run's model error")
+    return points
+
+
+def model_plot(run, points, out):
+    places = np.arange(len(run.corners))
+    figure, (left, right) = plt.subplots(1, 2, figsize=(7.2, 3.4))
+    left.plot(places, [points[corner]["transistor_s21_db"] for corner in run.corners], "o",
+              label="extracted transistors")
+    left.plot(places, [points[corner]["model_s21_db"] for corner in run.corners], "x", label="model")
+    left.set_xticks(places, run.corners, rotation=45, ha="right", fontsize=7)
+    left.set_ylabel("S21 at 60 GHz (dB)")
+    left.set_title("Model against transistors", fontsize=10)
+    left.legend(fontsize=7)
+    typical = points["typ"]
+    gain = typical["pout_dbm"][0] - typical["pin_dbm"][0]
+    right.plot(typical["pin_dbm"], typical["pout_dbm"], lw=1, label="model")
+    right.plot(typical["pin_dbm"], typical["pin_dbm"] + gain, "k:", lw=0.8, label="small-signal gain")
+    ip1db = run.corner_figures("ip1db")["typ"]
+    right.plot([ip1db], [ip1db + gain - 1], "ko", ms=4, label="1 dB compression")
+    right.set_xlabel("input power (dBm)")
+    right.set_ylabel("output power (dBm)")
+    right.set_title("Model compression at 60 GHz, typ", fontsize=10)
+    right.legend(fontsize=7)
+    for axis in (left, right):
+        axis.grid(True, color="#dddddd")
+    save(figure, out / "datasheet_model.png")
+
+
+# text
+
+def table(header, rows):
+    cells = [[str(cell) for cell in line] for line in [header] + rows]
+    widths = [max(len(line[column]) for line in cells) for column in range(len(header))]
+    rule = "  ".join("=" * width for width in widths)
+    body = ["  ".join(cell.ljust(width) for cell, width in zip(line, widths)).rstrip() for line in cells]
+    return "\n".join([rule, body[0], rule] + body[1:] + [rule])
+
+
+def characteristics(run, names):
+    rows = []
+    for name in names:
+        spec = run.specs[name]
+        figures = run.corner_figures(name)
+        least, typical, greatest = spread(figures)
+        where, _ = worst(figures, spec)
+        rows.append([NAMES[name], number(least), number(typical), number(greatest), spec.get("unit", ""),
+                     limit_text(spec, with_unit=False), where, run.row_status(name),
+                     spec["figure"].split(".")[0]])
+    return table(["parameter", "min", "typ", "max", "unit", "specification", "worst at", "status", "bench"], rows)
+
+
+def mismatch_table(run):
+    rows = []
+    for name in MISMATCH_ROWS:
+        spec = run.specs[name]
+        draws = by_sample(run.values, name)
+        if not draws:
+            raise DatasheetError(f"row {name} has no mismatch sample in the run")
+        where, value = worst(draws, spec)
+        outside = sum(1 for _, figure in draws
+                      if ("min" in spec and figure < spec["min"]) or ("max" in spec and figure > spec["max"]))
+        rows.append([NAMES[name], number(value), spec.get("unit", ""), where, f"{outside} of {len(draws)}",
+                     limit_text(spec, with_unit=False), run.row_status(name)])
+    return table(["parameter", "worst", "unit", "worst at", "outside the limit", "specification", "status"],
+                 rows)
+
+
+def sources(run, benches):
+    return "\n".join(f"- {bench}: {run.source(bench)}" for bench in benches)
+
+
+def write(run, core, points, out):
+    corners = run.config["corner"]
+    vdd = [corner["vdd"] for corner in corners]
+    temp = [corner["temp"] for corner in corners]
+
+    error = {corner: run.printed("calsim", corner, "cal_error_pct") for corner in run.corners}
+    codes = {corner: run.printed("calsim", corner, "code") for corner in run.corners}
+    error_least, error_typical, error_greatest = spread(error)
+    cal_spec = run.specs["cal_error"]
+    draws = by_sample(run.values, "cal_error")
+    if not draws:
+        raise DatasheetError("row cal_error has no mismatch sample in the run")
+    draw_where, draw_worst = worst(draws, cal_spec)
+
+    model_spec = run.specs["model_agreement"]
+    model_where, model_worst = worst(run.corner_figures("model_agreement"), model_spec)
+    ip1db = run.corner_figures("ip1db")
+    model_rows = [[corner, f'{points[corner]["model_s21_db"]:.2f}', f'{points[corner]["transistor_s21_db"]:.2f}',
+                   f'{points[corner]["model_s21_db"] - points[corner]["transistor_s21_db"]:+.2f}']
+                  for corner in run.corners]
+
+    area = core.identity["figures"].get("lna_core.area_um2")
+    if area is None:
+        raise DatasheetError(f"{core.folder}/report.json has no lna_core.area_um2")
+
+    text = f"""..
+   Generated by scripts/datasheet.py (make datasheet) from the sign-off runs named in it.
+   Edit the script and run it again, not this file.
+
+Quolna datasheet
+================
+
+Quolna is a 60 GHz low-noise amplifier hard macro on IHP SG13G2. Two common-emitter npn13G2
+stages are coupled by stacked octagonal transformers, non-flipped at input and output for a
+wideband match and flipped at the interstage. A 5-bit replica-biased current DAC sets the bias
+of both stages. At start-up a successive-approximation loop (cal_sar) steps the DAC code until
+a StrongARM comparator finds that the replica carries the reference current on iref, so the
+gain holds over process, supply and temperature. Once cal_done is high the code is held and
+the clock may stop.
+
+Every figure, table and plot below comes from one run, {run.describe()}, unless it
+names the drawn core's run, {core.describe()}. This page is written by
+scripts/datasheet.py from those runs' folders. Each table names the bench that made its
+figures, and the benches simulate these netlists:
+
+{sources(run, ["sp", "calsim", "startup", "bias_step", "dac_range"])}
+- model: the real-number SystemVerilog model, against the netlists of sp
+
+Extracted layout means the drawn core as Magic extracts it, capacitance only. The transformers,
+port trims and emitter line are lumped models beside the core in every bench, and the
+schematics carry estimated wire loads.
+
+Ports
+-----
+
+{table(["port", "direction", "description"], [list(port) for port in PORTS])}
+
+Operating conditions
+--------------------
+
+{table(["parameter", "min", "max", "unit"], [
+    ["supply, vdda and vddd", f"{min(vdd):g}", f"{max(vdd):g}", "V"],
+    ["temperature", f"{min(temp):g}", f"{max(temp):g}", "C"],
+    ["reference current on iref", "2.0", "2.0", "mA"],
+    ["calibration clock", "50", "50", "MHz"],
+])}
+
+Both supplies run at the same voltage. Every figure is judged at the seven corners below, the
+specification's four and three crossings of its ranges.
+
+{table(["corner", "process", "vdd (V)", "temp (C)", "res", "cap", "hbt"],
+       [[corner["name"], corner["process"], f"{corner['vdd']:g}", f"{corner['temp']:g}",
+         corner.get("res", "typ"), corner.get("cap", "typ"), corner.get("hbt", "typ")] for corner in corners])}
+
+Electrical characteristics
+--------------------------
+
+Min and max are taken over the seven corners with nominal matching, and typ is the typ corner.
+The RF figures are at the code that the sp bench's own search finds with cs held at the
+decision voltage (0.65 vdda). The far temperature is 0 C for a hot corner and 85 C otherwise.
+
+{characteristics(run, RF_ROWS)}
+
+The whole circuit, with cal_sar in d_cosim driving the transistor-level DAC and comparator:
+
+{characteristics(run, CIRCUIT_ROWS)}
+
+The gain stages Q1 and Q2 are single instances that the calibration does not see, so their area
+mismatch against the replica moves the stage currents. Over mismatch samples (bench sp) at the
+corner where each figure is lowest:
+
+{mismatch_table(run)}
+
+.. image:: datasheet_s21.png
+   :alt: S21 against frequency at the seven corners, bench sp
+
+.. image:: datasheet_s11.png
+   :alt: S11 against frequency at the seven corners, bench sp
+
+.. image:: datasheet_nf.png
+   :alt: noise figure from 50 to 70 GHz at the seven corners, bench sp
+
+.. image:: datasheet_k.png
+   :alt: Rollett K against frequency at the seven corners, bench sp
+
+The four plots are bench sp at the seven corners, from the extracted layout as listed above.
+The noise figure is from .noise with a 50 ohm source at 290 K and a noiseless 50 ohm load.
+The dashed lines are the specification's limits, and S11's band is shaded.
+
+Calibration
+-----------
+
+After cal_done the replica current is read at the decision voltage and compared with the
+reference. Its error is {number(error_typical)}% at typ and {number(error_least)}% to
+{number(error_greatest)}% over the seven corners. With mismatch, the worst of {len(draws)}
+samples at {", ".join(cal_spec["corners"])} is {number(draw_worst)}% ({draw_where}), against the
+specification's {limit_text(cal_spec)} (status: {run.row_status("cal_error")}). The final code runs
+from {min(codes.values()):.0f} at {min(codes, key=codes.get)} to {max(codes.values()):.0f} at
+{max(codes, key=codes.get)}.
+
+{characteristics(run, CALIBRATION_ROWS)}
+
+.. image:: datasheet_calibration.png
+   :alt: DAC code, cs voltage and replica current against time during calibration at typ
+
+The trace is bench calsim at typ, one point a nanosecond. The replica current is the reference
+current less the meter's and the iref pin capacitor's, so it shows the replica itself only
+where cs settles, at the end of each trial and under the meter after cal_done.
+
+Model
+-----
+
+The real-number model is compared with the extracted transistors at 60 GHz at each corner. The
+largest difference is {number(model_worst)} dB at {model_where}, against the specification's
+{limit_text(model_spec)} (status: {run.row_status("model_agreement")}). Input 1 dB compression on the
+model is {number(spread(ip1db)[1])} dBm at typ (status: {run.row_status("ip1db")}).
+
+{table(["corner", "model S21 (dB)", "transistor S21 (dB)", "difference (dB)"], model_rows)}
+
+.. image:: datasheet_model.png
+   :alt: model and transistor S21 per corner, and the model's compression curve at typ
+
+Layout
+------
+
+The drawn core holds both gain stages and the bias mirror with its replica. Its area is
+{area:,.0f} um2, from {core.describe()}.
+
+.. image:: lna_core.png
+   :alt: layout of the drawn core
+"""
+    path = out / "datasheet.rst"
+    path.write_text(reflow(text))
+    return path
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Write the datasheet from the last sign-off run.")
+    parser.add_argument("--run", default=str(ROOT / "build/signoff/quolna"))
+    parser.add_argument("--core-run", default=str(ROOT / "build/signoff/lna_core"))
+    parser.add_argument("--out", default=str(ROOT / "doc"))
+    args = parser.parse_args(argv)
+    out = pathlib.Path(args.out)
+    try:
+        run = Run(args.run, CONFIG)
+        core = Run(args.core_run, CORE_CONFIG)
+        if not (out / "lna_core.png").is_file():
+            raise DatasheetError(f"{out}/lna_core.png: missing (make picture draws it)")
+        points = model_points(run)
+        frequency_plots(run, out)
+        calibration_plot(run, out)
+        model_plot(run, points, out)
+        path = write(run, core, points, out)
+    except DatasheetError as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        return 1
+    print(f"datasheet: wrote {path} and its plots")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
