@@ -91,11 +91,15 @@ class Run:
         return netlist_source(self.run_folder(bench, "typ") / "cells.spice")
 
     def row_status(self, name):
+        # Rows may share their about text (function_typ and function), and table.md keeps the
+        # configuration's order, so the nth row of a text is the nth spec that has it.
         about = self.specs[name]["about"]
-        found = self.status.get(about)
-        if not found:
-            raise DatasheetError(f"row {name} is not in {self.folder}/spec/table.md")
-        return found[0].split(" on the ")[0]
+        same = [spec["name"] for spec in self.config["spec"] if spec["about"] == about]
+        found = self.status.get(about, [])
+        if len(found) != len(same):
+            raise DatasheetError(f"row {name}: {len(found)} rows of its text in {self.folder}/spec/table.md, "
+                                 f"not {len(same)}")
+        return found[same.index(name)].split(" on the ")[0]
 
     def corner_figures(self, name):
         figures = by_corner(self.values, name)
@@ -371,7 +375,7 @@ scripts/datasheet.py from those runs' folders. Each table names the bench that m
 figures, and the benches simulate these netlists:
 
 {sources(run, ["sp", "calsim", "startup", "bias_step", "dac_range"])}
-- model: the real-number SystemVerilog model, against the netlists of sp
+- model: the real-number SystemVerilog model, compared with transistors from the netlists of sp
 
 Extracted layout means the drawn core as Magic extracts it, capacitance only. The transformers,
 port trims and emitter line are lumped models beside the core in every bench, and the
