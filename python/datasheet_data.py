@@ -252,7 +252,7 @@ def netlist_source(cells_spice):
         parts.append("schematic (" + ", ".join(schematic) + ")")
     if kit:
         parts.append("kit cells (" + ", ".join(kit) + ")")
-    return ", ".join(parts)
+    return " and ".join(parts) if len(parts) < 3 else ", ".join(parts[:-1]) + " and " + parts[-1]
 
 
 # the run itself

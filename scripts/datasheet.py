@@ -434,7 +434,7 @@ corner where each figure is lowest:
 .. image:: datasheet_k.png
    :alt: Rollett K against frequency at the seven corners, bench sp
 
-The four plots are bench sp at the seven corners, from the extracted layout as listed above.
+The four plots are bench sp at the seven corners, on the {run.source('sp')}.
 The noise figure is from .noise with a 50 ohm source at 290 K and a noiseless 50 ohm load.
 The dashed lines are the specification's limits, and S11's band is shaded.
 
@@ -454,14 +454,14 @@ from {min(codes.values()):.0f} at {min(codes, key=codes.get)} to {max(codes.valu
 .. image:: datasheet_calibration.png
    :alt: DAC code, cs voltage and replica current against time during calibration at typ
 
-The trace is bench calsim at typ, one point a nanosecond. The replica current is the reference
+The trace is bench calsim at typ, on the {run.source('calsim')}, one point a nanosecond. The replica current is the reference
 current less the meter's and the iref pin capacitor's, so it shows the replica itself only
 where cs settles, at the end of each trial and under the meter after cal_done.
 
 Model
 -----
 
-The real-number model is compared with the extracted transistors at 60 GHz at each corner. The
+The real-number model is compared with the transistors at 60 GHz at each corner, with the core's layout extracted as in sp. The
 largest difference is {number(model_worst)} dB at {model_where}, against the specification's
 {limit_text(model_spec)} (status: {run.row_status("model_agreement")}). Input 1 dB compression on the
 model is {number(spread(ip1db)[1])} dBm at typ (status: {run.row_status("ip1db")}).

@@ -150,7 +150,7 @@ def test_model_points_bad_file_fails(name):
 
 def test_netlist_source():
     assert netlist_source(CASES / "ds_cells.spice") == (
-        "extracted layout (lna_core), schematic (bias_dac, strongarm), kit cells (sg13g2_buf_1)")
+        "extracted layout (lna_core), schematic (bias_dac, strongarm) and kit cells (sg13g2_buf_1)")
 
 
 def test_netlist_source_without_cells_fails():
