@@ -199,21 +199,21 @@ def read_model_points(path):
     with open(path, newline="") as handle:
         reader = csv.reader(handle)
         header = next(reader, None)
-        if header != ["kind", "x", "y"]:
-            raise DatasheetError(f"{path}: header {header} is not ['kind', 'x', 'y']")
+        if header != ["curve", "x", "y"]:
+            raise DatasheetError(f"{path}: header {header} is not ['curve', 'x', 'y']")
         s21, curve = {}, []
         for number, fields in enumerate(reader, start=2):
             if len(fields) != 3:
                 raise DatasheetError(f"{path}:{number}: {len(fields)} fields, not 3")
-            kind, x, y = fields
-            if kind == "s21_db" and x in ("model", "transistors"):
+            curve_name, x, y = fields
+            if curve_name == "s21_db" and x in ("model", "transistors"):
                 if x in s21:
                     raise DatasheetError(f"{path}:{number}: a second {x} S21")
                 s21[x] = _number(y, f"{path}:{number}")
-            elif kind == "compression":
+            elif curve_name == "compression":
                 curve.append((_number(x, f"{path}:{number}"), _number(y, f"{path}:{number}")))
             else:
-                raise DatasheetError(f"{path}:{number}: unknown line {kind},{x}")
+                raise DatasheetError(f"{path}:{number}: unknown line {curve_name},{x}")
     for x in ("model", "transistors"):
         if x not in s21:
             raise DatasheetError(f"{path}: no {x} S21")
