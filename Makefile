@@ -108,8 +108,11 @@ logic:
 flow:
 	bash flow/run.sh
 
-datasheet:
-	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
+# from the last sign-off runs, which are made first where there are none
+datasheet: all
+	test -f build/signoff/lna_core/report.json || $(SIGNOFF) run signoff/lna_core.toml
+	test -f build/signoff/quolna/report.json || $(SIGNOFF) run $(CONFIG)
+	$(PYTHON) scripts/datasheet.py
 
 clean:
 	rm -rf build
