@@ -79,24 +79,25 @@ Every logic output except cmp_clk changes only after a rising edge of clk, and r
 Two commands do all the set-up and the main job:
 
     make typical    # netlists, RTL, then every bench at the typical corner
-    make test       # the insertion-loss, kit-rule, DAC-range and cal_sar tests
+    make test       # the measurement, model, flow-report, datasheet and cal_sar tests
 
-Other targets are `make corners CORNER=slow_cold` (or `CORNER=slow` for both slow corners), `make mc SEEDS=20 CORNER=typ JOBS=3` (mismatch samples of calsim, at slow_cold when no CORNER is given) and `make calsim CORNER=typ`. `make layout` draws the core (build/layout/lna_core.gds, which `make all` builds too), measures two kit rules on it with our own script (`make rules`) and runs `signoff run signoff/lna_core.toml` (DRC, LVS, extraction and the core bench). `make picture` redraws doc/lna_core.png. `make model` runs the model bench at CORNER (typ by default) and at the other six corners, then writes the model's full compression curve and its calibration over a spread of reference currents to build/model (doc/model.rst). The targets `flow` and `datasheet` are not built yet and say so.
+Other targets are `make corners CORNER=slow_cold` (or `CORNER=slow` for both slow corners), `make mc SEEDS=20 CORNER=typ JOBS=3` (mismatch samples of calsim, at slow_cold when no CORNER is given) and `make calsim CORNER=typ`. `make layout` draws the core (build/layout/lna_core.gds, which `make all` builds too), measures two kit rules on it with our own script (`make rules`) and runs `signoff run signoff/lna_core.toml` (DRC, LVS, extraction and the core bench). `make picture` redraws doc/lna_core.png. `make model` runs the model bench at CORNER (typ by default) and at the other six corners, then writes the model's full compression curve and its calibration over a spread of reference currents to build/model (doc/model.rst). `make logic` runs the logic testbench around the model and the reset test in Icarus. `make flow` takes cal_sar through the stock OpenROAD flow on sg13g2_stdcell in build/flow and times the routed design at the slow and fast Liberty corners with a 5 % derate. `make datasheet` writes doc/datasheet.rst and its plots from the last sign-off runs in build/signoff, and runs both sign-offs first where there are none.
 
-The project needs these tools on the machine: the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with d_cosim and Icarus Verilog's ivlng bridge, xschem, Icarus Verilog, KLayout with its Python module (`$PYTHON_EXE`, by default /opt/eda/bin/python3), Magic and netgen, Python 3 with the packages in requirements.txt, and `signoff`, the sign-off command. `signoff run signoff/quolna.toml` judges every row of the specification on the extracted core, `signoff run signoff/lna_core.toml` judges the drawn core alone, and only a last line of SIGNOFF PASS is signed off. While rows stand in signoff/pending it ends SIGNOFF OPEN.
+The project needs these tools on the machine: the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with d_cosim and Icarus Verilog's ivlng bridge, xschem, Icarus Verilog, KLayout with its Python module (`$PYTHON_EXE`, by default /opt/eda/bin/python3), Magic and netgen, Yosys, OpenROAD with OpenSTA and the OpenROAD flow scripts under `$FLOW_HOME` (by default /opt/orfs/flow), Python 3 with the packages in requirements.txt, and `signoff`, the sign-off command. `signoff run signoff/quolna.toml` judges every row of the specification on the extracted core, `signoff run signoff/lna_core.toml` judges the drawn core alone, and only a last line of SIGNOFF PASS is signed off. While rows stand in signoff/pending it ends SIGNOFF OPEN.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
-| xschem/ | leaf cells (gain_stage, bias_mirror, bias_dac, strongarm) and, in gen/, the scripts that type out the generated ones |
+| xschem/ | leaf cells (gain_stage, bias_mirror, bias_dac, strongarm) and, in gen/, the scripts that type out the generated ones (gain_stage, bias_mirror and bias_dac) |
 | spice/ | lna_core and quolna, the levels above the leaf cells, and the transformer and emitter line models |
 | rtl/ | cal_sar and its d_cosim wrapper |
+| flow/ | the OpenROAD flow script, its configuration, constraints and OpenSTA script |
 | model/ | quolna_model, the real-number model of gain, noise figure and calibration state |
-| benches/ | ngspice testbenches sp, calsim, startup, bias_step, dac_range and model (command benches, model with its block decks model_*.sp and Icarus testbench) and core, with bench-side includes in lib/ |
-| python/ | the minimum insertion loss measurement, and the two-port arithmetic, parsers and compression figures of the model bench |
-| scripts/ | the transformer model fit and the emitter line model, which write spice/xfmr_*.spice and spice/emitter_line.spice, and the long records on the model |
+| benches/ | ngspice testbenches sp, calsim, startup, bias_step and core, the command benches dac_range, model (with its block decks model_*.sp and Icarus testbench) and logic (with its Icarus testbenches), and bench-side includes in lib/ |
+| python/ | the minimum insertion loss measurement, the two-port arithmetic, parsers and compression figures of the model bench, the flow's report reader and the datasheet's data reader |
+| scripts/ | the transformer model fit and the emitter line model, which write spice/xfmr_*.spice and spice/emitter_line.spice, the long records on the model, and the datasheet script |
 | layout/ | the KLayout script that draws lna_core, our measurement of LU.b and the wide-metal spacing rules, and the picture script |
 | tests/ | pytest and Icarus tests, their inputs in cases/, planted faults in faults/ |
 | signoff/ | the two sign-off configurations (quolna and the drawn core lna_core), the locked limits and the pending list |
-| doc/ | design review, design notes, transformer and line models, the real-number model, the core picture |
+| doc/ | datasheet, design review, design notes, transformer and line models, the real-number model, the core picture and the datasheet's plots |
