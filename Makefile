@@ -7,7 +7,8 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 KLAYOUT ?= klayout
 SIGNOFF ?= signoff
 CONFIG := signoff/quolna.toml
-BENCHES := sp calsim startup bias_step dac_range logic
+CORNER_BENCHES := sp calsim startup bias_step dac_range model
+BENCHES := $(CORNER_BENCHES) logic flow
 
 CELLS := gain_stage bias_mirror bias_dac strongarm
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
@@ -77,7 +78,7 @@ typical: all
 	for bench in $(BENCHES); do $(SIGNOFF) sim $(CONFIG) $$bench --corner typ --samples 0 || exit 1; done
 
 corners: all
-	for corner in $(CORNER_LIST); do for bench in $(BENCHES); do \
+	for corner in $(CORNER_LIST); do for bench in $(CORNER_BENCHES); do \
 	  $(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner --samples 0 || exit 1; done; done
 
 # mismatch at slow_cold unless CORNER is given, as the cal_error row is
