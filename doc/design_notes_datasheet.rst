@@ -25,8 +25,10 @@ The extra ``.noise`` over the band runs after the 60 GHz figure and leaves it al
 
 The script takes the limits and the about texts from signoff/quolna.toml and its included limits, the figures from spec/values.csv, each row's status from spec/table.md (matched by its about text) and the per-corner calibration figures from calsim's run.log. The source of each bench's netlists is read from the header lines of its cells.spice, because values.csv labels every quolna row "schematic" although the decks hold the extracted core. The run is named by its configuration, the commit and the date of its report.json. The script fails where the tracked inputs listed in report.json differ from the tree, so a datasheet never quotes a run of other sources. It also fails where a curve disagrees by more than 0.01 dB with the figure that its own run printed (S21 and NF at 60 GHz, the final code, the model's error), and on any missing or garbled file, with a one-line reason and exit code 1.
 
-The model bench is being built apart. The script expects its model_points.csv with the header ``curve,x,y``, the lines ``s21_db,model,VALUE`` and ``s21_db,transistors,VALUE``, and one ``compression,PIN_DBM,POUT_DBM`` line for each point of the curve. Until that bench runs in the sign-off, ``make datasheet`` stops at the missing spec/model folder.
+The model bench writes model_points.csv with the header ``curve,x,y``, the lines ``s21_db,model,VALUE`` and ``s21_db,transistors,VALUE``, and one ``compression,PIN_DBM,POUT_DBM`` line for each point of the curve. The datasheet's model section tabulates model_s21, model_agreement and the stretch row ip1db, compares model and transistor S21 corner by corner, and draws the compression curve at typ with the 1 dB point that the bench printed, which falls on the curve.
 
 tests/test_datasheet.py covers the reading and reduction with the cases tests/cases/ds_*: known answers for values.csv, table.md, wrdata curves, printed figures, model points and cells.spice headers, the worst of a lower and an upper limit in both orders, mismatch samples kept apart from the corners, a run whose inputs differ from the tree, and a missing or garbled file of each kind, which must fail.
 
-Not run here: the whole ``signoff run`` of either configuration, so doc/datasheet.rst is not yet written from a real run. The script was run on a folder put together for development from the CI run of 44a8991 (values.csv, table.md, report.json, and the run logs of calsim, startup, bias_step and dac_range), sp at the seven corners and calsim at typ from ``signoff sim`` on this tree, and a stand-in model_points.csv.
+``make datasheet`` runs in CI after the two sign-off runs, so a change that breaks it fails CI. The datasheet itself is written only in the CI clone and is not committed here.
+
+Not run here: the whole ``signoff run`` of either configuration, so doc/datasheet.rst is not yet written from a real run. The script was run on a folder put together for development from ``signoff sim`` on this tree (sp and model at the seven corners, calsim at typ) and from the CI run of 44a8991 for the rest (values.csv rows, table.md, report.json, and the run logs of calsim at the other corners, startup, bias_step and dac_range). The model bench at the seven corners took 69 s on two cores.

@@ -2,6 +2,7 @@
 import argparse
 import io
 import pathlib
+import re
 import sys
 import textwrap
 
@@ -30,6 +31,7 @@ RF_ROWS = ["s21", "nf", "s11", "rollett_k", "delta", "s21_frozen", "rollett_k_fr
 CIRCUIT_ROWS = ["function", "power", "cal_cycles", "startup", "bias_stability"]
 CALIBRATION_ROWS = ["dac_range_low", "dac_range_high", "dac_half_lsb", "cal_range_end"]
 MISMATCH_ROWS = ["rollett_k_mismatch", "s21_mismatch"]
+MODEL_ROWS = ["model_s21", "model_agreement", "ip1db"]
 
 NAMES = {
     "s21": "S21 at 60 GHz",
@@ -50,6 +52,9 @@ NAMES = {
     "cal_range_end": "range_end after calibration",
     "rollett_k_mismatch": "smallest Rollett K, 1 to 120 GHz",
     "s21_mismatch": "S21 at 60 GHz",
+    "model_s21": "model S21 at 60 GHz",
+    "model_agreement": "model S21 against the transistors",
+    "ip1db": "model input 1 dB compression",
 }
 
 PORTS = [
@@ -99,7 +104,7 @@ class Run:
         if len(found) != len(same):
             raise DatasheetError(f"row {name}: {len(found)} rows of its text in {self.folder}/spec/table.md, "
                                  f"not {len(same)}")
-        return found[same.index(name)].split(" on the ")[0]
+        return re.sub(r" on the \w+", "", found[same.index(name)])
 
     def corner_figures(self, name):
         figures = by_corner(self.values, name)
@@ -124,13 +129,15 @@ def number(value):
 
 def reflow(text, width=96):
     """Rewraps the plain paragraphs; tables, lists, directives and headings stay as they are."""
-    blocks = text.split("\n\n")
     out = []
-    for block in blocks:
+    for block in text.split("\n\n"):
         lines = block.split("\n")
-        plain = all(line and line[0] not in "=-. " and not line.startswith("..") for line in lines)
         heading = len(lines) == 2 and set(lines[1]) <= set("=-")
-        out.append(textwrap.fill(" ".join(lines), width) if plain and not heading else block)
+        special = block.startswith(("..", "- ", "=")) or any(line.startswith(" ") for line in lines)
+        if heading or special:
+            out.append(block)
+        else:
+            out.append(textwrap.fill(" ".join(lines), width, break_on_hyphens=False, break_long_words=False))
     return "\n\n".join(out)
 
 
@@ -346,6 +353,8 @@ def write(run, core, points, out):
     model_spec = run.specs["model_agreement"]
     model_where, model_worst = worst(run.corner_figures("model_agreement"), model_spec)
     ip1db = run.corner_figures("ip1db")
+    ip1db_typical = spread(ip1db)[1]
+    ip1db_where, ip1db_worst = worst(ip1db, run.specs["ip1db"])
     model_rows = [[corner, f'{points[corner]["model_s21_db"]:.2f}', f'{points[corner]["transistor_s21_db"]:.2f}',
                    f'{points[corner]["model_s21_db"] - points[corner]["transistor_s21_db"]:+.2f}']
                   for corner in run.corners]
@@ -461,10 +470,14 @@ where cs settles, at the end of each trial and under the meter after cal_done.
 Model
 -----
 
-The real-number model is compared with the transistors at 60 GHz at each corner, with the core's layout extracted as in sp. The
-largest difference is {number(model_worst)} dB at {model_where}, against the specification's
-{limit_text(model_spec)} (status: {run.row_status("model_agreement")}). Input 1 dB compression on the
-model is {number(spread(ip1db)[1])} dBm at typ (status: {run.row_status("ip1db")}).
+The real-number model takes its parameters from block simulations at each corner and is
+compared with the transistors at 60 GHz, with the core's layout extracted as in sp. Its largest
+difference from the transistors is {number(model_worst)} dB at {model_where}. Input 1 dB
+compression is a stretch goal of the specification ({limit_text(run.specs["ip1db"])}), which is
+printed and gates nothing. On the model it is {number(ip1db_typical)} dBm at typ and
+{number(ip1db_worst)} dBm at {ip1db_where}.
+
+{characteristics(run, MODEL_ROWS)}
 
 {table(["corner", "model S21 (dB)", "transistor S21 (dB)", "difference (dB)"], model_rows)}
 
