@@ -27,7 +27,7 @@ The script takes the limits and the about texts from signoff/quolna.toml and its
 
 The model bench writes model_points.csv with the header ``curve,x,y``, the lines ``s21_db,model,VALUE`` and ``s21_db,transistors,VALUE``, and one ``compression,PIN_DBM,POUT_DBM`` line for each point of the curve. The datasheet's model section tabulates model_s21, model_agreement and the stretch row ip1db, compares model and transistor S21 corner by corner, and draws the compression curve at typ with the 1 dB point that the bench printed, which falls on the curve.
 
-tests/test_datasheet.py covers the reading and reduction with the cases tests/cases/ds_*: known answers for values.csv, table.md, wrdata curves, printed figures, model points and cells.spice headers, the worst of a lower and an upper limit in both orders, mismatch samples kept apart from the corners, a run whose inputs differ from the tree, and a missing or garbled file of each kind, which must fail.
+tests/test_datasheet.py covers the reading and reduction with the cases tests/cases/ds_*: known answers for values.csv, table.md, wrdata curves, printed figures, model points and cells.spice headers, the worst of a lower and an upper limit in both orders, mismatch samples kept apart from the corners, a run whose inputs differ from the tree, and a missing or garbled file of each kind, which must fail. Three tests run the whole script on a stand-in run written into a temporary folder: it must give the known min, typ and max of S21, and it must stop on a curve that disagrees with its run or on a missing model_points.csv.
 
 ``make datasheet`` runs in CI after the two sign-off runs, so a change that breaks it fails CI. The datasheet itself is written only in the CI clone and is not committed here.
 
