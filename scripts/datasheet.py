@@ -67,6 +67,12 @@ PORTS = [
     ("clk", "input", "calibration clock, 50 MHz"),
     ("rst_n", "input", "active-low reset, released at least 1 us after vdda passes 90%"),
     ("cal_done", "output", "high once the calibration code is final"),
+    ("cal_start", "input", "a rising edge starts a new calibration without a reset, held two clk cycles at each level"),
+    ("override", "input", "high puts override_code and override_half on the DAC and stops the search; its fall starts a calibration"),
+    ("override_code[4:0]", "input", "forced DAC code, taken once as the synchronised override rises"),
+    ("override_half", "input", "forced half unit, taken with override_code"),
+    ("cal_code[4:0]", "output", "readback of the DAC code, final once cal_done is high"),
+    ("status[3:0]", "output", "{override, busy, range_end, cal_done}"),
 ]
 
 
