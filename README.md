@@ -24,7 +24,7 @@ The drawn core (lna_core) holds both gain stages and the bias mirror. The transf
 
 ## Results at typical
 
-Typical is tt, 1.20 V, 27 C. The figures are those of the CI run of `signoff run signoff/quolna.toml` and `signoff run signoff/lna_core.toml` on this tree (the run in doc/design_notes.rst). "Extracted" means the drawn core as Magic extracts it (capacitance only) with bias_dac and strongarm from their schematics; "schematic" means xschem netlists with estimated wire loads. The per-corner figures, seven corners in all, are in doc/design_notes.rst. Every row of the specification that has a bench is met at every corner at nominal, and the parts not built yet stand in signoff/pending.
+Typical is tt, 1.20 V, 27 C. The figures are those of the CI run of `signoff run signoff/quolna.toml` and `signoff run signoff/lna_core.toml` on commit ad90221 (doc/design_notes.rst, The CI run), and doc/datasheet.rst gives them over every corner. "Extracted" means the drawn core as Magic extracts it (capacitance only) with bias_dac and strongarm from their schematics; "schematic" means xschem netlists with estimated wire loads. The per-corner figures, seven corners in all, are in doc/design_notes.rst. Every part of the specification is built, and every row of the specification is met at every corner at nominal. The stretch row for input 1 dB compression is missed at the two fast, cold corners.
 
 | figure | value | specification | netlist | run |
 |---|---|---|---|---|
@@ -41,9 +41,15 @@ Typical is tt, 1.20 V, 27 C. The figures are those of the CI run of `signoff run
 | reference start-up | 84 ns (733 ns worst, slow_cold_bcs) | at most 1000 ns | as calsim | startup |
 | overshoot on the MSB trial step | 2.17 % | at most 10% | as calsim | bias_step |
 | codes to spare at the 3-sigma points of the Qb to Qr ratio (0.737 and 1.358) | 6.3 low, 6.7 high (2.6 low at slow_cold_bcs, 1.7 high at slow_hot) | at least 1 (our own) | as calsim | dac_range |
+| model S21 against the extracted transistors | 0.024 dB (0.032 dB worst, slow_cold_bcs) | at most 0.5 dB | model and extracted core | model |
+| input 1 dB compression | -19.85 dBm (-22.39 dBm worst, fast_cold_wcs) | at least -20 dBm (stretch) | model | model |
+| failed checks of the logic testbench around the model | 0 of 16,411 | 0 | RTL and model | logic |
+| outputs unknown after reset | 0 | 0 | RTL in Icarus | logic |
+| detailed-route violations of cal_sar | 0 | 0 | stock OpenROAD flow | flow |
+| worst setup and hold slack with a 5 % derate | 3.064 and 0.602 ns slow, 4.142 and 0.187 ns fast | at least 0 | routed cal_sar with its extracted wiring | flow |
 | core area | 25,422 um2 (119.4 um by 212.9 um) | | layout | lna_core.toml |
 
-Two rows of our own are not met. Over 20 mismatch samples the smallest K at fast_cold_wcs falls to 0.757 and S21 at slow_hot to 9.11 dB, because the gain stages are single instances whose area mismatch the calibration does not see. Both stand in signoff/pending, and doc/design_notes.rst gives the attempts.
+Two rows of our own are not met, after three recorded attempts. Over 20 mismatch samples the smallest K at fast_cold_wcs falls to 0.757 and S21 at slow_hot to 9.11 dB, because the gain stages are single instances whose area mismatch the calibration does not see. Both stand in signoff/pending, and doc/design_notes.rst gives the attempts.
 
 ## Ports
 
