@@ -294,11 +294,14 @@ def main():
         raise ModelBenchError(f"the model's S21 {figures['model_s21_db']:.4f} dB differs from the cascade "
                               f"in Python {cascade_db:.4f} dB")
 
-    # transistors
+    # transistors, by the sp deck itself with the top level in place of its include
     top = [line for line in open(TOP).read().splitlines() if not line.lower().startswith(".include")]
-    deck = write_deck("model_amp.sp", "model_amp.sp", {"@TOP@": "\n".join(top), "@REFERENCE@": f"{REFERENCE:g}"})
-    transistor = parse_figures(ngspice(deck, "model_amp"),
-                               ["transistor_code", "transistor_replica_ma", "transistor_s21_db", "transistor_nf_db"])
+    deck = write_deck("sp.sp", "sp_transistors.sp", {
+        ".include ../spice/quolna.spice": "\n".join(top),
+        "let iref_target = 2m": f"let iref_target = {REFERENCE:g}",
+    })
+    printed = parse_figures(ngspice(deck, "sp_transistors"), ["code", "replica_ma", "s21_db", "nf_db"])
+    transistor = {f"transistor_{name}": value for name, value in printed.items()}
     error = abs(figures["model_s21_db"] - transistor["transistor_s21_db"])
 
     with open(os.path.join(directory, "model_points.csv"), "w") as out:

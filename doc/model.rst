@@ -108,7 +108,7 @@ At one corner, as CI runs it::
 
     signoff sim signoff/quolna.toml model --corner slow_hot --samples 0 --out build/signoff/model_slow_hot
 
-The bench prints s21_db, nf_db and ip1db_dbm of the model, transistor_s21_db and transistor_nf_db of the extracted amplifier at its own calibrated code (found as sp finds it), s21_error_db, both codes and a few parameters. It also writes model_points.csv (both S21 values and the model's compression curve) for the datasheet. Before printing, it checks that the model settled on the code that its own search of the bias fit predicts and that its S21 matches the same cascade done in Python within 0.01 dB.
+The bench prints s21_db, nf_db and ip1db_dbm of the model, transistor_s21_db and transistor_nf_db of the extracted amplifier, from the sp deck itself run inside the bench with the top level in place of its include, s21_error_db, both codes and a few parameters. It also writes model_points.csv (both S21 values and the model's compression curve) for the datasheet. Before printing, it checks that the model settled on the code that its own search of the bias fit predicts and that its S21 matches the same cascade done in Python within 0.01 dB.
 
 ``make model`` runs the bench at CORNER (typ by default) and at the six other corners, then scripts/model_records.py writes to build/model: the compression curve at CORNER in 0.1 dB steps from -50 to 0 dBm, and the calibration at every corner over bench references from 1.0 to 3.6 mA (code, range_end, replica error, S21 and NF).
 
