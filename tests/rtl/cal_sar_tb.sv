@@ -135,6 +135,16 @@ module cal_sar_tb;
         end
     endtask
 
+    // expected result for a reference in quarter units, the half unit being two quarters
+    function automatic int code_for(input int reference);
+        return reference < 0 ? 0 : (reference / 4 > 31 ? 31 : reference / 4);
+    endfunction
+
+    function automatic bit range_end_for(input int reference);
+        return (code_for(reference) == 31 && reference > 4 * 31 + 2)
+            || (code_for(reference) == 0 && reference < 2);
+    endfunction
+
     // one calibration from a release at a random clock phase
     // The reference is given in quarter units and must be odd.
     task automatic run_case(input int reference, input int abort_cycle, output bit ok);
@@ -144,9 +154,8 @@ module cal_sar_tb;
         real phase;
 
         errors_before = errors;
-        expected_code = reference < 0 ? 0 : (reference / 4 > 31 ? 31 : reference / 4);
-        expected_end = (expected_code == 31 && reference > 4 * 31 + 2)
-                    || (expected_code == 0 && reference < 2);
+        expected_code = code_for(reference);
+        expected_end = range_end_for(reference);
         reference_quarters = reference;
 
         // Outputs of the last case must clear within a nanosecond, without a clock edge.
@@ -227,9 +236,8 @@ module cal_sar_tb;
         real phase;
 
         errors_before = errors;
-        expected_code = reference < 0 ? 0 : (reference / 4 > 31 ? 31 : reference / 4);
-        expected_end = (expected_code == 31 && reference > 4 * 31 + 2)
-                    || (expected_code == 0 && reference < 2);
+        expected_code = code_for(reference);
+        expected_end = range_end_for(reference);
         reference_quarters = first_reference;
 
         rst_n = 1'b0;
