@@ -10,7 +10,7 @@ Operation
 
 After rst_n is released, cal_sar steps through the code from the MSB and the comparator tells it whether the replica carries less than iref. The comparator decides as cmp_clk rises (the falling edge of clk, where the StrongARM's clocked tail switches on) and holds dec until the next rise, so cal_sar samples a settled decision on the following rising edge of clk. With the default CYCLES_PER_BIT of 4, cal_done rises 30 clock cycles after reset release, and a 50 MHz clock gives 0.6 us. The RF outputs follow the code at every moment, so during the search they show the gain of the trial code, as the chip would.
 
-rf_in_amp is the peak voltage that the source delivers into a matched 50 ohm load, so the available input power in dBm is 10 log10(rf_in_amp^2 / (2 x 50 ohm x 1 mW)). rf_out_amp is the peak voltage across the 50 ohm load. For example, -50 dBm at the input is an rf_in_amp of 1.0 mV, and at typ the model answers with 5.71 mV at rf_out_amp (15.1 dB) and a phase shifted by the angle of S21. At -30 dBm the soft compression law already takes 0.2 dB off that.
+rf_in_amp is the peak voltage that the source delivers into a matched 50 ohm load, so the available input power in dBm is 10 log10(rf_in_amp^2 / (2 x 50 ohm x 1 mW)). rf_out_amp is the peak voltage across the 50 ohm load. For example, -50 dBm at the input is an rf_in_amp of 1.0 mV, and with the typ parameters of the model bench (CI run on commit ad90221, S21 15.14 dB) the model answers with 5.71 mV at rf_out_amp and a phase shifted by the angle of S21. At -30 dBm the soft compression law already takes 0.2 dB off that.
 
 Ports
 -----
@@ -127,8 +127,8 @@ Limits
 - The model holds 60 GHz only. It has no frequency response, so S11, K and the band edges stay with the sp bench.
 - The stage admittances are interpolated between two currents about 17 % apart. At a code far from the settled one (a reference well off 2.0 mA, or during the search) the gain is extrapolated linearly and drifts from the transistors. At typ the model read 0.70 dB high at a 1.0 mA reference, 0.57 dB at 1.2 mA, 0.16 dB at 1.5 mA, 0.25 dB at 3.0 mA and 0.31 dB at 3.6 mA, against transistor runs at the same code (doc/design_review.rst, Review of the logic and the model).
 - The mismatch of Q1 and Q2 against the replica is not in the model. The ratios are those of the nominal devices.
-- Only the output stage compresses, and it does so without AM-to-PM conversion. A transient of the whole amplifier on transistors at typ put the input 1 dB point near -20.3 dBm, about 0.45 dB below the model's. Stage 1 and the comparator's kickback are left out.
+- Only the output stage compresses, and it does so without AM-to-PM conversion. A transient of the whole amplifier on transistors at typ, run in the review of the model (doc/design_review.rst), put the input 1 dB point near -20.3 dBm, about 0.45 dB below the model's -19.85 dBm. Stage 1 and the comparator's kickback are left out.
 - The noise figure is for a 50 ohm source at 290 K. Flicker noise and the noise of the bias network at low frequency are left out.
 - While code or half is unknown (no clock edge yet, or no reset) rf_out_amp is 0, so a chip bench sees a dead bias rather than the gain of code 0. Under reset the code is 0, and the model gives the gain of code 0, as the chip does.
 - The bias is static. The DAC and replica settle at once, with no start-up or step response (startup and bias_step keep those on transistors).
-- The replica is a straight line in the DAC current and the comparator has no offset and no noise. Where a DAC level lies within a fraction of a percent of the reference, the model and the transistors can settle one code apart, which moves S21 by about 0.1 dB (seen with the missing_emitter fault at typ).
+- The replica is a straight line in the DAC current and the comparator has no offset and no noise. Where a DAC level lies within a fraction of a percent of the reference, the model and the transistors can settle one code apart, which moves S21 by about 0.1 dB (seen with the missing_emitter fault at typ, on a patched copy of commit efc090d).
