@@ -27,7 +27,7 @@ else
 CORNER_LIST := $(CORNER)
 endif
 
-.PHONY: all netlists rtl gds rules test typical corners mc calsim logic layout picture model flow datasheet clean
+.PHONY: all netlists rtl gds rules test typical corners mc calsim area_split logic layout picture model flow datasheet clean
 
 all: netlists rtl gds
 
@@ -91,6 +91,13 @@ mc: all
 
 calsim: all
 	$(SIGNOFF) sim $(CONFIG) calsim --corner $(CORNER) --samples 0
+
+# each stage's area moved by one sigma, its effect split between its current and the device
+area_split: all
+	for corner in $(CORNER_LIST); do \
+	  $(SIGNOFF) sim $(CONFIG) sp --corner $$corner --samples 0 --out build/signoff/area_split_$$corner || exit 1; \
+	  $(PYTHON) scripts/area_split.py build/signoff/area_split_$$corner/spec/sp/$$corner \
+	    --out build/area_split --jobs $(JOBS) || exit 1; done
 
 # model bench at every corner, then the long records on the model in build/model
 MODEL_CORNERS := typ slow_cold slow_hot fast_cold fast_hot_low fast_cold_wcs slow_cold_bcs

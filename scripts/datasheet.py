@@ -365,6 +365,8 @@ def write(run, core, points, out):
                    f'{points[corner]["model_s21_db"] - points[corner]["transistor_s21_db"]:+.2f}']
                   for corner in run.corners]
 
+    s21_least, _, s21_greatest = spread(run.corner_figures("s21"))
+
     area = core.identity["figures"].get("lna_core.area_um2")
     if area is None:
         raise DatasheetError(f"{core.folder}/report.json has no lna_core.area_um2")
@@ -380,9 +382,12 @@ Quolna is a 60 GHz low-noise amplifier hard macro on IHP SG13G2. Two common-emit
 stages are coupled by stacked octagonal transformers, non-flipped at input and output for a
 wideband match and flipped at the interstage. A 5-bit replica-biased current DAC sets the bias
 of both stages. At start-up a successive-approximation loop (cal_sar) steps the DAC code until
-a StrongARM comparator finds that the replica carries the reference current on iref, so the
-gain holds over process, supply and temperature. Once cal_done is high the code is held and
-the clock may stop.
+a StrongARM comparator finds that the replica carries the reference current on iref. The
+calibration holds the replica's current to the reference over process, supply and
+temperature, and the gain stages run at the replica's current density. It does not hold the
+gain, which follows the devices' own speed and the windings' loss: S21 at 60 GHz spans
+{s21_least:.1f} to {s21_greatest:.1f} dB over the {len(run.corners)} corners. Once cal_done is high the code is held
+and the clock may stop.
 
 Every figure, table and plot below comes from one run, {run.describe()}, unless it
 names the drawn core's run, {core.describe()}. This page is written by

@@ -1,0 +1,134 @@
+"""Split a gain stage's mismatch into the part that its current causes and the part of the device itself."""
+import math
+import re
+
+
+class SplitError(Exception):
+    pass
+
+
+# figures that sp prints in its first pass, and the ones the split reports
+PRINTED = ["code", "stage1_ma_per_emitter", "stage2_ma_per_emitter", "s21_db", "k_min", "nf_db"]
+FIGURES = ["s21_db", "k_min", "nf_db"]
+STAGES = {"stage1": ("c1", "vb1"), "stage2": ("c2", "vb2")}
+
+
+def statements(text):
+    """SPICE lines with continuations joined and comments dropped, each with the index of its first line."""
+    lines = []
+    for index, raw in enumerate(text.splitlines()):
+        line = raw.strip()
+        if line.startswith("+") and lines:
+            lines[-1][1] += " " + line[1:]
+        elif line and not line.startswith("*"):
+            lines.append([index, line])
+    return lines
+
+
+def read_subckts(text):
+    """{name: (pins, [(instance, nodes, model, line index)])} of every subcircuit in a netlist."""
+    subckts, current = {}, None
+    for index, line in statements(text):
+        words = [word for word in line.split() if "=" not in word and word.lower() != "params:"]
+        head = words[0].lower()
+        if head == ".subckt":
+            current = subckts.setdefault(words[1].lower(), ([w.lower() for w in words[2:]], []))
+        elif head == ".ends":
+            current = None
+        elif current is not None and head.startswith("x"):
+            current[1].append((head, [w.lower() for w in words[1:-1]], words[-1].lower(), index))
+    return subckts
+
+
+def stage_devices(subckts, collector, cell="lna_core", path="q.xdut.xcore"):
+    """ngspice names of the inner VBIC devices of every npn13G2 under cell whose collector is the net given."""
+    if cell not in subckts:
+        raise SplitError(f"no subcircuit {cell} in the netlist")
+
+    def walk(name, nets, prefix):
+        pins, instances = subckts[name]
+        local = dict(zip(pins, nets))
+        for instance, nodes, model, _ in instances:
+            mapped = [local.get(node, f"{prefix}.{node}") for node in nodes]
+            if model == "npn13g2":
+                if mapped[0] == collector:
+                    yield f"{prefix}.{instance}.qnpn13g2"
+            elif model in subckts:
+                yield from walk(model, mapped, f"{prefix}.{instance}")
+
+    found = list(walk(cell, subckts[cell][0], path))
+    if not found:
+        raise SplitError(f"no npn13G2 with its collector on {collector} under {cell}")
+    return found
+
+
+def split_feed(text, cold_end, shift, node="nbs"):
+    """The netlist with the rppd from nb to cold_end fed from a new node, shift volts above nb.
+
+    Exactly one such resistor must exist, in whichever subcircuit holds it (the bias mirror in the
+    schematic, lna_core itself once extracted). The DC source goes into that subcircuit.
+    """
+    lines = text.splitlines()
+    subckts = read_subckts(text)
+    matches = [(name, index) for name, (_, instances) in subckts.items()
+               for _, nodes, model, index in instances
+               if model == "rppd" and sorted(nodes[:2]) == sorted(["nb", cold_end])]
+    if len(matches) != 1:
+        raise SplitError(f"expected one rppd from nb to {cold_end}, found {len(matches)}")
+    name, index = matches[0]
+    words = lines[index].split()
+    words[1 if words[1].lower() == "nb" else 2] = node
+    lines[index] = " ".join(words)
+    header = next(i for i, line in enumerate(lines) if line.lower().split()[:2] == [".subckt", name])
+    while header + 1 < len(lines) and lines[header + 1].startswith("+"):
+        header += 1
+    lines.insert(header + 1, f"vsplit {node} nb dc {shift:.6g}")
+    return "\n".join(lines) + "\n"
+
+
+def one_pass(deck, alters):
+    """The sp run deck with the alter lines placed before the search and its second pass dropped."""
+    marker = "foreach pass 1 2"
+    if deck.count(marker) != 1:
+        raise SplitError("the sp deck has no single 'foreach pass 1 2' line")
+    return deck.replace(marker, "\n".join(alters + ["foreach pass 1"]))
+
+
+def parse_printed(text):
+    """The figures of the first pass from ngspice's output; every one must be there, once."""
+    values = {}
+    for name, value in re.findall(r"^(\w+) = (\S+)\s*$", text, re.M):
+        if name in PRINTED:
+            if name in values:
+                raise SplitError(f"{name} printed twice")
+            try:
+                values[name] = float(value)
+            except ValueError:
+                raise SplitError(f"{name} = {value} is not a number") from None
+            if not math.isfinite(values[name]):
+                raise SplitError(f"{name} = {value} is not finite")
+    missing = [name for name in PRINTED if name not in values]
+    if missing:
+        raise SplitError(f"not printed: {', '.join(missing)}")
+    return values
+
+
+def shares(nominal, both, device, current):
+    """Per figure, the change with the area free, with the current held, and with the current alone.
+
+    device is the run with the stage's area moved and its current brought back to nominal;
+    current is the run with the area nominal and the current moved as far as the area moved it.
+    The device's share is its change against the sum of the two changes' magnitudes.
+    """
+    out = {}
+    for figure in FIGURES:
+        change_device = device[figure] - nominal[figure]
+        change_current = current[figure] - nominal[figure]
+        total = abs(change_device) + abs(change_current)
+        out[figure] = {
+            "both": both[figure] - nominal[figure],
+            "device": change_device,
+            "current": change_current,
+            "device_share": abs(change_device) / total if total else None,
+        }
+    return out

@@ -1,0 +1,113 @@
+import pathlib
+import sys
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "python"))
+from area_split import (SplitError, one_pass, parse_printed, read_subckts, shares,  # noqa: E402
+                        split_feed, stage_devices)
+
+CASES = ROOT / "tests" / "cases"
+
+
+def text(name):
+    return (CASES / name).read_text()
+
+
+# devices by collector
+def test_schematic_stage_devices():
+    subckts = read_subckts(text("as_cells_schematic.spice"))
+    assert stage_devices(subckts, "c1") == ["q.xdut.xcore.xq1.xq1.qnpn13g2"]
+    assert stage_devices(subckts, "c2") == ["q.xdut.xcore.xq2.xq1.qnpn13g2"]
+
+
+def test_extracted_stage_devices():
+    subckts = read_subckts(text("as_cells_extracted.spice"))
+    assert stage_devices(subckts, "c2") == ["q.xdut.xcore.xq2_xq1.qnpn13g2", "q.xdut.xcore.xq2_xq2.qnpn13g2"]
+    assert stage_devices(subckts, "c1") == ["q.xdut.xcore.xq1_xq1.qnpn13g2"]
+
+
+def test_no_stage_device():
+    subckts = read_subckts(text("as_cells_schematic.spice"))
+    with pytest.raises(SplitError):
+        stage_devices(subckts, "c3")
+    with pytest.raises(SplitError):
+        stage_devices(subckts, "c1", cell="nocell")
+
+
+# base feed
+def test_feed_split_in_the_mirror():
+    out = split_feed(text("as_cells_schematic.spice"), "vb1", 0.0021)
+    assert "XRV1 nbs vb1 vss rppd w=4e-6 l=3.6e-6 m=1 b=0" in out
+    mirror = out[out.index(".subckt bias_mirror"):]
+    assert mirror.splitlines()[1] == "vsplit nbs nb dc 0.0021"
+
+
+def test_feed_split_either_way_round():
+    out = split_feed(text("as_cells_schematic.spice"), "vb2", -0.004)
+    assert "XRV2 vb2 nbs vss rppd w=2e-6" in out
+    assert "vsplit nbs nb dc -0.004" in out
+
+
+def test_feed_must_be_unique():
+    with pytest.raises(SplitError, match="found 2"):
+        split_feed(text("as_cells_extracted.spice"), "vb2", 0)
+    with pytest.raises(SplitError, match="found 0"):
+        split_feed(text("as_cells_extracted.spice"), "vb3", 0)
+
+
+def test_one_pass():
+    deck = "op\nforeach pass 1 2\n  echo $pass\nend\n"
+    assert one_pass(deck, ["alter @q.x[area] = 1.1"]) == "op\nalter @q.x[area] = 1.1\nforeach pass 1\n  echo $pass\nend\n"
+    with pytest.raises(SplitError):
+        one_pass("foreach pass 1\n", [])
+
+
+# printed figures
+def test_printed_figures():
+    values = parse_printed(text("as_run.log"))
+    assert values["k_min"] == pytest.approx(1.29433)
+    assert values["stage2_ma_per_emitter"] == pytest.approx(1.12833)
+    assert values["code"] == 16
+
+
+@pytest.mark.parametrize("case", ["as_run_garbled.log", "as_run_missing.log"])
+def test_bad_output_fails(case):
+    with pytest.raises(SplitError):
+        parse_printed(text(case))
+
+
+def test_nan_and_repeated_fail():
+    with pytest.raises(SplitError, match="finite"):
+        parse_printed(text("as_run.log").replace("k_min = 1.29433", "k_min = nan"))
+    with pytest.raises(SplitError, match="twice"):
+        parse_printed(text("as_run.log") + "s21_db = 18\n")
+
+
+# shares
+def run(s21, k, nf):
+    return {"s21_db": s21, "k_min": k, "nf_db": nf}
+
+
+def test_shares_known_answer():
+    nominal = run(19.0, 1.30, 4.40)
+    both = run(19.4, 1.05, 4.37)
+    device = run(19.2, 1.10, 4.38)
+    current = run(19.2, 1.25, 4.40)
+    out = shares(nominal, both, device, current)
+    assert out["k_min"]["device"] == pytest.approx(-0.20)
+    assert out["k_min"]["current"] == pytest.approx(-0.05)
+    assert out["k_min"]["device_share"] == pytest.approx(0.8)
+    assert out["s21_db"]["both"] == pytest.approx(0.4)
+    assert out["s21_db"]["device_share"] == pytest.approx(0.5)
+    assert out["nf_db"]["device_share"] == pytest.approx(1.0)
+
+
+def test_shares_either_order():
+    nominal = run(10.0, 2.0, 7.0)
+    first = shares(nominal, run(9.0, 2.0, 7.0), run(9.7, 2.0, 7.0), run(9.1, 2.0, 7.0))
+    second = shares(nominal, run(9.0, 2.0, 7.0), run(9.1, 2.0, 7.0), run(9.7, 2.0, 7.0))
+    assert first["s21_db"]["device_share"] == pytest.approx(0.25)
+    assert second["s21_db"]["device_share"] == pytest.approx(0.75)
+    assert first["k_min"]["device_share"] is None
