@@ -11,7 +11,7 @@ import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
-from area_split import (FIGURES, STAGES, SplitError, one_pass, parse_printed, read_subckts,  # noqa: E402
+from area_figures import (FIGURES, STAGES, SplitError, one_pass, parse_printed, read_subckts,  # noqa: E402
                         shares, split_feed, stage_devices)
 
 # one sigma of the kit's area draw

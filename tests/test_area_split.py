@@ -5,7 +5,7 @@ import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
-from area_split import (SplitError, one_pass, parse_printed, read_subckts, shares,  # noqa: E402
+from area_figures import (SplitError, one_pass, parse_printed, read_subckts, shares,  # noqa: E402
                         split_feed, stage_devices)
 
 CASES = ROOT / "tests" / "cases"
