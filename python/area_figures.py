@@ -94,6 +94,22 @@ def one_pass(deck, alters):
     return deck.replace(marker, "\n".join(alters + ["foreach pass 1"]))
 
 
+def pin_code(deck, code):
+    """The sp run deck with the searched code replaced by the code given, once the search is over.
+
+    A stage's base feed moves the trials' operating points a little, and at a corner where a
+    decision is marginal that alone can change the code, which would swamp the split.
+    """
+    marker = "alter vhalf dc = $&vs"
+    if deck.count(marker) != 1:
+        raise SplitError("the sp deck has no single line that switches the half unit on")
+    if not 0 <= code <= 31:
+        raise SplitError(f"code {code} is outside 0 to 31")
+    lines = [f"alter vc{bit} dc = {'$&vs' if code >> bit & 1 else 0}" for bit in range(5)]
+    lines.append(f"let code = {code}")
+    return deck.replace(marker, "\n".join(lines + [marker]))
+
+
 def parse_printed(text):
     """The figures of the first pass from ngspice's output; every one must be there, once."""
     values = {}

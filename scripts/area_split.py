@@ -11,8 +11,8 @@ import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
-from area_figures import (FIGURES, STAGES, SplitError, one_pass, parse_printed, read_subckts,  # noqa: E402
-                        shares, split_feed, stage_devices)
+from area_figures import (FIGURES, STAGES, SplitError, one_pass, parse_printed, pin_code,  # noqa: E402
+                          read_subckts, shares, split_feed, stage_devices)
 
 # one sigma of the kit's area draw
 STEP = 0.1
@@ -38,13 +38,16 @@ class Corner:
             raise SplitError(f"{run}/run.sp has no .temp line")
         self.thermal_voltage = BOLTZMANN_OVER_Q * (float(found.group(1)) + 273.15)
         self.subckts = read_subckts(self.cells)
+        self.code = None
 
-    def simulate(self, stage, area, shift):
+    def simulate(self, stage, area, shift, case="nominal"):
         collector, cold_end = STAGES[stage]
-        folder = self.out / f"{stage}_area{area:.3f}_shift{1e3 * shift:+.4f}mV"
+        code = self.code
+        folder = self.out / case / f"{stage}_area{area:.3f}_shift{1e3 * shift:+.4f}mV"
         folder.mkdir(parents=True, exist_ok=True)
         alters = [f"alter @{name}[area] = {area}" for name in stage_devices(self.subckts, collector)]
-        (folder / "run.sp").write_text(one_pass(self.deck, alters))
+        deck = one_pass(self.deck, alters)
+        (folder / "run.sp").write_text(deck if code is None else pin_code(deck, code))
         (folder / "cells.spice").write_text(split_feed(self.cells, cold_end, shift))
         shutil.copy(self.init, folder / ".spiceinit")
         done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
@@ -52,14 +55,17 @@ class Corner:
         if done.returncode:
             raise SplitError(f"ngspice failed in {folder}")
         try:
-            return parse_printed(done.stdout)
+            values = parse_printed(done.stdout)
         except SplitError as error:
             raise SplitError(f"{folder}: {error}") from None
+        if code is not None and values["code"] != code:
+            raise SplitError(f"{folder}: code {values['code']:.0f}, not the nominal {code}")
+        return values
 
-    def hold(self, stage, area, target, first):
+    def hold(self, stage, area, target, first, case):
         """Shift the stage's base feed until its current per emitter is the target (secant)."""
         key = f"{stage}_ma_per_emitter"
-        points = [(0.0, self.simulate(stage, area, 0.0)), (first, self.simulate(stage, area, first))]
+        points = [(0.0, self.simulate(stage, area, 0.0, case)), (first, self.simulate(stage, area, first, case))]
         for _ in range(6):
             (shift_a, run_a), (shift_b, run_b) = points[-2:]
             if abs(run_b[key] / target - 1) < TOLERANCE:
@@ -68,16 +74,17 @@ class Corner:
             if slope <= 0:
                 raise SplitError(f"{stage}: current does not rise with the base shift")
             shift = shift_b + (target - run_b[key]) / slope
-            points.append((shift, self.simulate(stage, area, shift)))
+            points.append((shift, self.simulate(stage, area, shift, case)))
         raise SplitError(f"{stage} at area {area}: current not held within {TOLERANCE:.1%}")
 
     def case(self, nominal, stage, sign):
         key = f"{stage}_ma_per_emitter"
         area = 1 + sign * STEP
         step = self.thermal_voltage * math.log(area)
-        both = self.simulate(stage, area, 0.0)
-        _, device = self.hold(stage, area, nominal[key], -step)
-        _, current = self.hold(stage, 1.0, both[key], step)
+        case = f"{stage}_{'up' if sign > 0 else 'down'}"
+        both = self.simulate(stage, area, 0.0, case)
+        _, device = self.hold(stage, area, nominal[key], -step, f"{case}/device")
+        _, current = self.hold(stage, 1.0, both[key], step, f"{case}/current")
         return {"stage": stage, "area": area, "current_nominal": nominal[key], "current_free": both[key],
                 "split": shares(nominal, both, device, current)}
 
@@ -107,6 +114,7 @@ def main():
     for run in args.runs:
         corner = Corner(run, args.out / run.name)
         nominal = corner.simulate("stage1", 1.0, 0.0)
+        corner.code = int(nominal["code"])
         with concurrent.futures.ThreadPoolExecutor(args.jobs) as pool:
             jobs = [pool.submit(corner.case, nominal, stage, sign) for stage in STAGES for sign in (1, -1)]
             cases = [job.result() for job in jobs]

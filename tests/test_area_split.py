@@ -5,7 +5,7 @@ import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
-from area_figures import (SplitError, one_pass, parse_printed, read_subckts, shares,  # noqa: E402
+from area_figures import (SplitError, one_pass, parse_printed, pin_code, read_subckts, shares,  # noqa: E402
                         split_feed, stage_devices)
 
 CASES = ROOT / "tests" / "cases"
@@ -111,3 +111,16 @@ def test_shares_either_order():
     assert first["s21_db"]["device_share"] == pytest.approx(0.25)
     assert second["s21_db"]["device_share"] == pytest.approx(0.75)
     assert first["k_min"]["device_share"] is None
+
+
+def test_pin_code():
+    deck = "foreach pass 1 2\n  end\n  alter vhalf dc = $&vs\n  op\n"
+    out = pin_code(deck, 18)
+    assert [line.strip() for line in out.splitlines()[2:9]] == ["alter vc0 dc = 0", "alter vc1 dc = $&vs", "alter vc2 dc = 0",
+                                     "alter vc3 dc = 0", "alter vc4 dc = $&vs", "let code = 18",
+                                     "alter vhalf dc = $&vs"]
+    assert "alter vc0 dc = $&vs" in pin_code(deck, 1)
+    with pytest.raises(SplitError):
+        pin_code(deck, 32)
+    with pytest.raises(SplitError):
+        pin_code("op\n", 3)
