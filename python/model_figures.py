@@ -101,7 +101,7 @@ def parse_blocks(text):
 
 
 def parse_compression(text):
-    """(drive amplitude at the base in V, fundamental at the output in V) pairs, in drive order."""
+    """(drive amplitude in V, fundamental at the output in V) pairs, in drive order."""
     points = []
     for line in text.splitlines():
         words = line.split()
@@ -116,6 +116,12 @@ def parse_compression(text):
     if drives != sorted(drives) or drives[0] <= 0:
         raise ModelBenchError("compression deck: drive levels out of order")
     return points
+
+
+def amplifier_1db_point(text):
+    """Input 1 dB point (dBm) and small-signal gain (dB) from the 'drive' lines of a compression deck."""
+    points = power_points(parse_compression(text))
+    return input_1db_point(points), points[0][1] - points[0][0]
 
 
 def parse_noise(text, kelvin=290.0, tolerance=0.5):
@@ -141,6 +147,17 @@ def parse_noise(text, kelvin=290.0, tolerance=0.5):
 def output_impedance(abcd, source):
     a, b, c, d = abcd.ravel()
     return (b + d * source) / (a + c * source)
+
+
+def input_impedance(abcd, load):
+    a, b, c, d = abcd.ravel()
+    return (a * load + b) / (c * load + d)
+
+
+def voltage_gain(abcd, source, load):
+    """Output voltage over the source's open-circuit voltage, source and load impedances given."""
+    a, b, c, d = abcd.ravel()
+    return load / (a * load + b + source * (c * load + d))
 
 
 def parse_figures(text, names):
@@ -224,33 +241,64 @@ def fit_rapp(points):
     """Saturation (V) and smoothness of the Rapp law through (drive, output) points.
 
     The small-signal gain is taken from the smallest drive, so the law is written on the
-    linear output amplitude.
+    linear output amplitude. The law is held to the measured 1 dB point, interpolated in
+    log amplitude between the two drives around it, and the smoothness is fitted to the
+    rest. Two parameters cannot follow a soft bipolar stage everywhere, and a free fit
+    missed the 1 dB point by 0.06 dB of compression, 0.4 dB at the input.
     """
     drives = np.array([drive for drive, _ in points])
     outputs = np.array([output for _, output in points])
     gain = outputs[0] / drives[0]
     linear = gain * drives
-    compression = outputs / linear
-    if compression.min() > 10 ** (-0.5 / 20):
-        raise ModelBenchError(f"the drives compress the stage by {-20 * math.log10(compression.min()):.2f} dB only, "
+    compression_db = 20 * np.log10(outputs / linear)
+    below = np.nonzero(compression_db <= -1)[0]
+    if not len(below):
+        raise ModelBenchError(f"the drives compress the stage by {-compression_db.min():.2f} dB only, "
                               "too little to fit a compression law")
+    k = below[0]
+    fraction = (compression_db[k - 1] + 1) / (compression_db[k - 1] - compression_db[k])
+    anchor = math.exp(math.log(linear[k - 1]) + fraction * math.log(linear[k] / linear[k - 1]))
+
+    def saturation(smoothness):
+        return anchor / (10 ** (smoothness / 10) - 1) ** (1 / (2 * smoothness))
 
     def residual(values):
-        saturation, smoothness = np.exp(values)
-        return 20 * np.log10(rapp(linear, saturation, smoothness) / linear) - 20 * np.log10(compression)
+        smoothness = math.exp(values[0])
+        return 20 * np.log10(rapp(linear, saturation(smoothness), smoothness) / linear) - compression_db
 
-    start = np.log([linear.max(), 1.0])
-    fit = least_squares(residual, start)
+    fit = least_squares(residual, [0.0], bounds=([math.log(0.1)], [math.log(20.0)]))
     if not fit.success:
         raise ModelBenchError(f"compression fit failed: {fit.message}")
-    saturation, smoothness = np.exp(fit.x)
-    return float(saturation), float(smoothness), float(np.max(np.abs(fit.fun)))
+    smoothness = math.exp(fit.x[0])
+    return float(saturation(smoothness)), float(smoothness), float(np.max(np.abs(fit.fun)))
 
 
-def input_1db_point(points):
-    """Input power (dBm) at which the gain has fallen 1 dB below its value at the lowest input.
+def power_points(points, z0=Z0):
+    """(input dBm, output dBm) of (drive, output) amplitude pairs, drive being the available amplitude."""
+    return [(dbm(drive, z0), dbm(output, z0)) for drive, output in points]
 
-    points are (input dBm, output dBm) in any order. The crossing is interpolated linearly
+
+def rapp_1db_amplitude(saturation, smoothness):
+    """Linear output amplitude at which the Rapp law is 1 dB down."""
+    return saturation * (10 ** (smoothness / 10) - 1) ** (1 / (2 * smoothness))
+
+
+def cascade_output(amplitude, stage1_gain, stage1_law, s21_magnitude, stage2_law):
+    """Output amplitude of two Rapp stages in cascade.
+
+    stage1_gain is the linear stage-1 output amplitude per unit of input amplitude, and
+    stage 1's compression scales the drive of stage 2 by the same factor.
+    """
+    stage1_linear = stage1_gain * amplitude
+    factor = rapp(stage1_linear, *stage1_law) / stage1_linear if stage1_linear > 0 else 1.0
+    return rapp(s21_magnitude * amplitude * factor, *stage2_law)
+
+
+def input_1db_point(points, small_signal_db=None):
+    """Input power (dBm) at which the gain has fallen 1 dB below its small-signal value.
+
+    points are (input dBm, output dBm) in any order. The small-signal gain is small_signal_db
+    where given, or else the gain at the lowest input. The crossing is interpolated linearly
     in dB between the two sweep points around it.
     """
     if len(points) < 3:
@@ -262,9 +310,12 @@ def input_1db_point(points):
     if any(math.isnan(value) for point in ordered for value in point):
         raise ModelBenchError("a compression sweep with a missing value")
     gains = [pout - pin for pin, pout in ordered]
-    target = gains[0] - 1
+    target = (gains[0] if small_signal_db is None else small_signal_db) - 1
+    if gains[0] <= target:
+        raise ModelBenchError(f"the gain at the lowest input is already {gains[0] - target - 1:.2f} dB "
+                              "off its small-signal value")
     for k in range(1, len(ordered)):
         if gains[k] <= target:
             fraction = (gains[k - 1] - target) / (gains[k - 1] - gains[k])
             return inputs[k - 1] + fraction * (inputs[k] - inputs[k - 1])
-    raise ModelBenchError(f"the gain fell by {gains[0] - min(gains):.2f} dB only over the sweep")
+    raise ModelBenchError(f"the gain fell by {target + 1 - min(gains):.2f} dB only over the sweep")

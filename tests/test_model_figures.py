@@ -10,9 +10,10 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "python"))
 
-from model_figures import (ModelBenchError, chain, dbm, fit_rapp, input_1db_point,  # noqa: E402
-                           interpolate, output_impedance, parse_bias, parse_blocks, parse_figures,
-                           parse_noise, parse_sweep, rapp, s21, s21_db, y_to_abcd)
+from model_figures import (ModelBenchError, amplifier_1db_point, cascade_output, chain, dbm,  # noqa: E402
+                           fit_rapp, input_1db_point, input_impedance, interpolate, output_impedance,
+                           parse_bias, parse_blocks, parse_figures, parse_noise, parse_sweep, power_points,
+                           rapp, rapp_1db_amplitude, s21, s21_db, voltage_gain, y_to_abcd)
 
 
 def series(resistance):
@@ -70,6 +71,21 @@ def test_no_forward_transfer_fails():
 def test_output_impedance():
     assert output_impedance(y_to_abcd(series(30.0)), 50.0) == pytest.approx(80.0)
     assert output_impedance(y_to_abcd(amplifier(0.04, 1 / 70)), 50.0) == pytest.approx(70.0)
+
+
+def test_input_impedance():
+    assert input_impedance(y_to_abcd(series(30.0)), 50.0) == pytest.approx(80.0)
+    # a shunt 100 ohm behind a series 30 ohm, into 100 ohm
+    shunt = np.array([[1, 0], [1 / 100, 1]])
+    assert input_impedance(chain(y_to_abcd(series(30.0)), shunt), 100.0) == pytest.approx(80.0)
+
+
+def test_voltage_gain():
+    # a divider: 50 ohm source, series 30 ohm, 20 ohm load
+    assert voltage_gain(y_to_abcd(series(30.0)), 50.0, 20.0) == pytest.approx(20 / 100)
+    # between 50 ohm ports the gain to the load is half of S21
+    block = chain(y_to_abcd(amplifier(0.04, 1 / 70)), y_to_abcd(series(20.0)))
+    assert voltage_gain(block, 50.0, 50.0) == pytest.approx(s21(block) / 2)
 
 
 def test_interpolate_in_current():
@@ -131,6 +147,84 @@ def test_input_1db_point_garbled():
         input_1db_point(broken)
 
 
+def test_input_1db_point_against_small_signal_gain():
+    # a soft law already compresses at the lowest input, so its gain there is not the small-signal one
+    gain, saturation, smoothness = 5.0, 0.4, 0.5
+    expected = dbm(rapp_1db_amplitude(saturation, smoothness) / gain)
+    points = sweep(gain, saturation, smoothness)
+    assert input_1db_point(points, 20 * math.log10(gain)) == pytest.approx(expected, abs=0.02)
+    assert input_1db_point(points) > expected + 0.2
+    with pytest.raises(ModelBenchError):
+        input_1db_point(points, 20 * math.log10(gain) + 3)
+
+
+def test_rapp_1db_amplitude():
+    assert rapp_1db_amplitude(0.4, 1.0) == pytest.approx(0.4 * math.sqrt(10 ** 0.1 - 1))
+    for smoothness in (0.5, 0.8, 2.0):
+        amplitude = rapp_1db_amplitude(0.4, smoothness)
+        assert 20 * math.log10(rapp(amplitude, 0.4, smoothness) / amplitude) == pytest.approx(-1.0, abs=1e-9)
+
+
+def test_cascade_output():
+    law = (0.4, 1.0)
+    linear = (1e9, 1.0)
+    # stage 1 at its 1 dB point and a linear stage 2 give the S21 less 1 dB
+    amplitude = rapp_1db_amplitude(*law) / 2.0
+    assert cascade_output(amplitude, 2.0, law, 6.0, linear) == pytest.approx(6.0 * amplitude * 10 ** (-1 / 20))
+    # a linear stage 1 leaves stage 2 alone
+    assert cascade_output(0.05, 2.0, linear, 6.0, law) == pytest.approx(rapp(0.3, *law))
+    # stage 1 compression lowers the drive of stage 2
+    both = cascade_output(0.05, 8.0, law, 6.0, law)
+    assert both < rapp(0.3, *law)
+    assert both == pytest.approx(rapp(0.3 * rapp(0.4, *law) / 0.4, *law))
+
+
+def test_power_points():
+    points = power_points([(math.sqrt(0.1), 1.0), (0.01, 0.1)])
+    assert points[0] == pytest.approx((0.0, 10.0))
+    assert points[1] == pytest.approx((-30.0, -10.0))
+
+
+def drive_log(gain, saturation, smoothness, drives):
+    lines = ["code = 14"]
+    for drive in drives:
+        output = rapp(gain * drive, saturation, smoothness)
+        lines.append(f"drive {drive:.6e} {output * math.cos(1.0):.9e} {output * math.sin(1.0):.9e}")
+    return "\n".join(lines) + "\n"
+
+
+DECK_DRIVES = [3.162e-3, 15.85e-3, 19.95e-3, 25.12e-3, 31.62e-3, 39.81e-3, 50.12e-3, 63.10e-3, 79.43e-3, 100e-3]
+
+
+def test_amplifier_1db_point_known_law():
+    # with smoothness 1 the lowest drive is compressed by 0.01 dB
+    gain, saturation, smoothness = 6.0, 0.3, 1.0
+    ip1db, small_signal = amplifier_1db_point(drive_log(gain, saturation, smoothness, DECK_DRIVES))
+    assert small_signal == pytest.approx(20 * math.log10(gain), abs=0.02)
+    assert ip1db == pytest.approx(dbm(rapp_1db_amplitude(saturation, smoothness) / gain), abs=0.1)
+    # twice the saturation puts the point 6 dB higher
+    higher, _ = amplifier_1db_point(drive_log(gain, 2 * saturation, smoothness, DECK_DRIVES))
+    assert higher - ip1db == pytest.approx(20 * math.log10(2), abs=0.1)
+
+
+def test_amplifier_1db_point_from_a_run():
+    # drive lines of the compression deck at typ, extracted core
+    ip1db, small_signal = amplifier_1db_point((CASES / "compress_typ.log").read_text())
+    assert ip1db == pytest.approx(-20.36, abs=0.01)
+    assert small_signal == pytest.approx(15.11, abs=0.01)
+
+
+def test_amplifier_1db_point_bad_logs():
+    with pytest.raises(ModelBenchError, match="unparsed"):
+        amplifier_1db_point((CASES / "compress_garbled.log").read_text())
+    with pytest.raises(ModelBenchError, match="drive levels"):
+        amplifier_1db_point(drive_log(6.0, 0.3, 1.0, DECK_DRIVES[:3]))
+    with pytest.raises(ModelBenchError, match="order"):
+        amplifier_1db_point(drive_log(6.0, 0.3, 1.0, DECK_DRIVES[::-1]))
+    with pytest.raises(ModelBenchError, match="only"):
+        amplifier_1db_point(drive_log(6.0, 30.0, 1.0, DECK_DRIVES))
+
+
 def test_fit_rapp_recovers_the_law():
     drives = [1e-3, 10e-3, 20e-3, 40e-3, 60e-3, 90e-3, 130e-3, 190e-3]
     points = [(drive, rapp(1.4 * drive, 0.35, 0.8)) for drive in drives]
@@ -143,6 +237,25 @@ def test_fit_rapp_recovers_the_law():
 def test_fit_rapp_refuses_a_linear_stage():
     with pytest.raises(ModelBenchError):
         fit_rapp([(drive, 1.4 * drive) for drive in (1e-3, 1e-2, 2e-2, 4e-2)])
+    # 0.8 dB at the last drive is short of the 1 dB point that the law is held to
+    drives = [1e-3, 1e-2, 2e-2, 4e-2]
+    points = [(drive, 1.4 * drive * (1 if drive < 0.04 else 10 ** (-0.8 / 20))) for drive in drives]
+    with pytest.raises(ModelBenchError, match="too little"):
+        fit_rapp(points)
+
+
+def test_fit_rapp_holds_the_1db_point():
+    # a stage that follows tanh, which no Rapp law fits exactly
+    drives = [1e-3, 40e-3, 80e-3, 120e-3, 160e-3, 200e-3, 250e-3]
+    points = [(drive, 0.5 * math.tanh(2.0 * drive / 0.5)) for drive in drives]
+    saturation, smoothness, _ = fit_rapp(points)
+    # where the measured points cross 1 dB, interpolated in log amplitude
+    gain = points[0][1] / drives[0]
+    compression = [20 * math.log10(output / (gain * drive)) for drive, output in points]
+    k = next(index for index, value in enumerate(compression) if value <= -1)
+    fraction = (compression[k - 1] + 1) / (compression[k - 1] - compression[k])
+    crossing = gain * drives[k - 1] * (drives[k] / drives[k - 1]) ** fraction
+    assert rapp_1db_amplitude(saturation, smoothness) == pytest.approx(crossing, rel=1e-6)
 
 
 # parsers
