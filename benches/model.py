@@ -11,9 +11,10 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "python"))
 
-from model_figures import (ModelBenchError, Z0, chain, fit_rapp, input_1db_point,  # noqa: E402
-                           interpolate, output_impedance, parse_bias, parse_blocks, parse_compression,
-                           parse_figures, parse_noise, parse_sweep, s21_db, y_to_abcd)
+from model_figures import (ModelBenchError, Z0, amplifier_1db_point, cascade_output, chain, dbm,  # noqa: E402
+                           fit_rapp, input_1db_point, input_impedance, interpolate, output_impedance,
+                           parse_bias, parse_blocks, parse_compression, parse_figures, parse_noise,
+                           parse_sweep, rapp, rapp_1db_amplitude, s21, s21_db, voltage_gain, y_to_abcd)
 
 BENCHES = os.path.join(ROOT, "benches")
 TOP = os.path.join(ROOT, "spice/quolna.spice")
@@ -26,7 +27,10 @@ REFERENCE = 2.0e-3
 FREQUENCY = 60e9
 EMITTERS = {"replica": 2, "stage1": 4, "stage2": 2}
 CODE_SPAN = 5
-DRIVES = [1e-3, 10e-3, 20e-3, 30e-3, 45e-3, 60e-3, 80e-3, 100e-3, 125e-3, 155e-3, 190e-3]
+DRIVES = {1: [2e-3, 80e-3, 160e-3, 240e-3, 300e-3, 360e-3, 420e-3, 480e-3, 540e-3, 620e-3],
+          2: [1e-3, 10e-3, 20e-3, 30e-3, 45e-3, 60e-3, 80e-3, 100e-3, 125e-3, 155e-3, 190e-3, 230e-3]}
+# small-signal gain of a compression transient against the same gain from the admittances
+GAIN_TOLERANCE_DB = 0.2
 SWEEP_START = -45.0
 SWEEP_STEP = 0.5
 SWEEP_POINTS = 81
@@ -62,17 +66,17 @@ def code_lines(code, half=False):
     return "\n".join(lines)
 
 
-def source_elements(stage, impedance):
-    """alter lines for the parallel R, L and C that give this source impedance at 60 GHz."""
+def source_elements(stage, impedance, kind="source"):
+    """alter lines for the parallel R, L and C that give this source (or load) impedance at 60 GHz."""
     omega = 2 * math.pi * FREQUENCY
     admittance = 1 / impedance
     if admittance.real <= 0:
-        raise ModelBenchError(f"stage {stage} would see a source impedance with no real part: {impedance}")
+        raise ModelBenchError(f"stage {stage} would see a {kind} impedance with no real part: {impedance}")
     capacitance = max(admittance.imag, 0) / omega + 1e-15
     inductance = 1 / (omega * (omega * capacitance - admittance.imag))
-    return [f"alter rsource{stage} = {1 / admittance.real:.9e}",
-            f"alter lsource{stage} = {inductance:.9e}",
-            f"alter csource{stage} = {capacitance:.9e}"]
+    return [f"alter r{kind}{stage} = {1 / admittance.real:.9e}",
+            f"alter l{kind}{stage} = {inductance:.9e}",
+            f"alter c{kind}{stage} = {capacitance:.9e}"]
 
 
 def noise_setting(setting, code, sources):
@@ -220,19 +224,52 @@ def main():
     })
     noise = parse_noise(ngspice(deck, "model_noise"))
 
-    # compression of the output stage at the settled code
-    deck = write_deck("model_compress.sp", "model_compress.sp", {
-        "@CORE@": "\n".join([
-            place(instances, "xcore", b1="vb1", c1="vdda", iref="cs", vss="0"),
-            *bias_blocks,
-            place(instances, "xt3", vss="0"),
-            place(instances, "xtrim_out", vss="0"),
-        ]),
-        "@SETUP@": "\n".join([code_lines(code, half=True), *source_elements(2, stage2_source(stage1_settled))]),
-        "@DRIVES@": " ".join(f"{drive:g}" for drive in DRIVES),
-    })
-    compression = parse_compression(ngspice(deck, "model_compress"))
-    saturation, smoothness, fit_error = fit_rapp(compression)
+    # compression of each stage at the settled code, the other stage idle
+    # Stage 1 works into the input impedance of the rest of the chain, stage 2 from the
+    # source impedance of the blocks ahead of it.
+    stage2_chain = y_to_abcd(stage2_settled)
+    stage1_load = input_impedance(chain(interstage_chain, stage2_chain, output_chain), Z0)
+    stage1_front = chain(input_chain, y_to_abcd(stage1_settled))
+    stage2_drive_source = stage2_source(stage1_settled)
+    stage_decks = {
+        1: {
+            "@CORE@": "\n".join([
+                place(instances, "xcore", b2="vb2", c2="vdda", iref="cs", vss="0"),
+                *bias_blocks,
+                place(instances, "xt1", vss="0"),
+                place(instances, "xtrim_in", vss="0"),
+            ]),
+            "@DRIVE@": "\n".join(["vdrive drive1 0 dc 0 sin(0 1m 60e9)", "rdrive1 drive1 rf_in 50",
+                                  "rload1 c1 vdda 1k", "lload1 c1 vdda 1n", "cload1 c1 vdda 1f"]),
+            "@SETUP@": "\n".join([code_lines(code, half=True), *source_elements(1, stage1_load, "load")]),
+            "@OUTPUT@": "c1",
+        },
+        2: {
+            "@CORE@": "\n".join([
+                place(instances, "xcore", b1="vb1", c1="vdda", iref="cs", vss="0"),
+                *bias_blocks,
+                place(instances, "xt3", vss="0"),
+                place(instances, "xtrim_out", vss="0"),
+            ]),
+            "@DRIVE@": "\n".join(["vdrive drive2 vb2 dc 0 sin(0 1m 60e9)", "rsource2 drive2 b2 1k",
+                                  "lsource2 drive2 b2 1n", "csource2 drive2 b2 1f", "rload rf_out 0 50"]),
+            "@SETUP@": "\n".join([code_lines(code, half=True), *source_elements(2, stage2_drive_source)]),
+            "@OUTPUT@": "rf_out",
+        },
+    }
+    expected_gains = {1: abs(voltage_gain(stage1_front, Z0, stage1_load)),
+                      2: abs(voltage_gain(chain(stage2_chain, output_chain), stage2_drive_source, Z0))}
+    laws = {}
+    for stage, replacements in stage_decks.items():
+        replacements["@DRIVES@"] = " ".join(f"{drive:g}" for drive in DRIVES[stage])
+        deck = write_deck("model_compress.sp", f"model_compress{stage}.sp", replacements)
+        compression = parse_compression(ngspice(deck, f"model_compress{stage}"))
+        drive, output = compression[0]
+        offset = 20 * math.log10(output / drive / expected_gains[stage])
+        if abs(offset) > GAIN_TOLERANCE_DB:
+            raise ModelBenchError(f"stage {stage}: the small-signal gain of the compression deck is {offset:+.3f} dB "
+                                  "off that of its admittances")
+        laws[stage] = fit_rapp(compression)
 
     # model parameters
     parameters = {
@@ -263,8 +300,10 @@ def main():
         "STAGE2_NOISE_FACTOR_LOW": noise[(0, 2)],
         "STAGE2_NOISE_FACTOR_HIGH": noise[(1, 2)],
         "TEMPERATURE": temperature,
-        "OUTPUT_SATURATION": saturation,
-        "COMPRESSION_SMOOTHNESS": smoothness,
+        "STAGE1_SATURATION": laws[1][0],
+        "STAGE1_SMOOTHNESS": laws[1][1],
+        "STAGE2_SATURATION": laws[2][0],
+        "STAGE2_SMOOTHNESS": laws[2][1],
     })
     with open(os.path.join(directory, "model_params.svh"), "w") as out:
         out.write(f"// Generated by benches/model.py from the block simulations at {corner}\n")
@@ -283,7 +322,7 @@ def main():
     if figures["model_cal_done"] != 1:
         raise ModelBenchError("the model's calibration never finished")
     points = parse_sweep(simulated, len(sweep))
-    ip1db = input_1db_point(points)
+    ip1db = input_1db_point(points, figures["model_s21_db"])
 
     # the same cascade in Python, a check on the model's arithmetic
     if int(figures["model_code"]) != code:
@@ -293,6 +332,25 @@ def main():
     if abs(cascade_db - figures["model_s21_db"]) > 0.01:
         raise ModelBenchError(f"the model's S21 {figures['model_s21_db']:.4f} dB differs from the cascade "
                               f"in Python {cascade_db:.4f} dB")
+    s21_magnitude = abs(s21(chain(input_chain, y_to_abcd(stage1_settled), interstage_chain, stage2_chain,
+                                  output_chain)))
+    stage1_gain = 2 * expected_gains[1]
+    python_points = []
+    for pin in sweep:
+        amplitude = math.sqrt(2 * Z0 * 1e-3 * 10 ** (pin / 10))
+        python_points.append((pin, dbm(cascade_output(amplitude, stage1_gain, laws[1][:2], s21_magnitude,
+                                                      laws[2][:2]))))
+    python_ip1db = input_1db_point(python_points, 20 * math.log10(s21_magnitude))
+    if abs(python_ip1db - ip1db) > 0.01:
+        raise ModelBenchError(f"the model's input 1 dB point {ip1db:.3f} dBm differs from the cascade in Python "
+                              f"{python_ip1db:.3f} dBm")
+
+    # input 1 dB point of each stage alone, and stage 1's part at the model's own
+    stage1_alone = dbm(rapp_1db_amplitude(*laws[1][:2]) / stage1_gain)
+    stage2_alone = dbm(rapp_1db_amplitude(*laws[2][:2]) / s21_magnitude)
+    amplitude = math.sqrt(2 * Z0 * 1e-3 * 10 ** (ip1db / 10))
+    stage1_linear = stage1_gain * amplitude
+    stage1_part = -20 * math.log10(rapp(stage1_linear, *laws[1][:2]) / stage1_linear)
 
     # transistors, by the sp deck itself with the top level in place of its include
     top = [line for line in open(TOP).read().splitlines() if not line.lower().startswith(".include")]
@@ -303,6 +361,21 @@ def main():
     printed = parse_figures(ngspice(deck, "sp_transistors"), ["code", "replica_ma", "s21_db", "nf_db"])
     transistor = {f"transistor_{name}": value for name, value in printed.items()}
     error = abs(figures["model_s21_db"] - transistor["transistor_s21_db"])
+
+    # compression of the whole amplifier on transistors, by its own deck likewise
+    deck = write_deck("compress.sp", "compress_transistors.sp", {
+        ".include ../spice/quolna.spice": "\n".join(top),
+        "let iref_target = 2m": f"let iref_target = {REFERENCE:g}",
+    })
+    compressed = ngspice(deck, "compress_transistors")
+    compress_code = parse_figures(compressed, ["code"])["code"]
+    if compress_code != transistor["transistor_code"]:
+        raise ModelBenchError(f"the compression deck settled at code {compress_code:.0f}, sp at "
+                              f"{transistor['transistor_code']:.0f}")
+    transistor_ip1db, transistor_gain = amplifier_1db_point(compressed)
+    if abs(transistor_gain - transistor["transistor_s21_db"]) > GAIN_TOLERANCE_DB:
+        raise ModelBenchError(f"the compression deck's small-signal gain {transistor_gain:.3f} dB is off the "
+                              f"S21 of sp, {transistor['transistor_s21_db']:.3f} dB")
 
     with open(os.path.join(directory, "model_points.csv"), "w") as out:
         out.write("curve,x,y\n")
@@ -317,13 +390,21 @@ def main():
     print(f"stage1_ratio = {ratios['stage1']:.4f}")
     print(f"stage2_ratio = {ratios['stage2']:.4f}")
     print(f"dac_unit_ua = {1e6 * bits[0]:.3f}")
-    print(f"output_saturation_v = {saturation:.4f}")
-    print(f"compression_smoothness = {smoothness:.3f}")
-    print(f"compression_fit_error_db = {fit_error:.3f}")
+    for stage in (1, 2):
+        saturation, smoothness, fit_error = laws[stage]
+        print(f"stage{stage}_saturation_v = {saturation:.4f}")
+        print(f"stage{stage}_smoothness = {smoothness:.3f}")
+        print(f"stage{stage}_fit_error_db = {fit_error:.3f}")
     print(f"s21_db = {figures['model_s21_db']:.4f}")
     print(f"transistor_s21_db = {transistor['transistor_s21_db']:.4f}")
     print(f"s21_error_db = {error:.4f}")
     print(f"ip1db_dbm = {ip1db:.3f}")
+    print(f"stage1_ip1db_dbm = {stage1_alone:.3f}")
+    print(f"stage2_ip1db_dbm = {stage2_alone:.3f}")
+    print(f"stage1_compression_db = {stage1_part:.4f}")
+    print(f"transistor_ip1db_dbm = {transistor_ip1db:.3f}")
+    print(f"transistor_compress_gain_db = {transistor_gain:.4f}")
+    print(f"ip1db_error_db = {abs(ip1db - transistor_ip1db):.3f}")
     print(f"nf_db = {figures['model_nf_db']:.4f}")
     print(f"transistor_nf_db = {transistor['transistor_nf_db']:.4f}")
 

@@ -1,10 +1,12 @@
-Quolna model parameters, compression of the output stage at 60 GHz
+Quolna model parameters, compression of one gain stage at 60 GHz
 
-* Run by model.py, which includes the netlist above, places the core with stage 1 idle,
-* the output transformer and its trim, writes in the calibrated code, the drive levels and
-* the source impedance that stage 2 sees, and includes the corner below. The base of
-* stage 2 is driven from its cold end through a parallel R, L and C that give that source
-* impedance at 60 GHz, and the output works into 50 ohm.
+* Run by model.py once a stage, which includes the netlist above, places the core with the
+* other stage idle, writes in the calibrated code, the drive levels, the drive and its
+* source, the stage's load and the node read, and includes the corner below.
+* Stage 1 is driven through T1 from 50 ohm and works into a parallel R, L and C on c1 that
+* give the input impedance of the interstage, stage 2 and T3 into 50 ohm. Stage 2 is
+* driven at its base through a parallel R, L and C that give the source impedance of T1,
+* stage 1 and the interstage, and works through T3 into 50 ohm.
 
 vdda vdda 0 {vdd}
 
@@ -26,29 +28,28 @@ vhold cs 0 {0.65*vdd}
 vdac dac_out nb 0
 
 @CORE@
-vdrive drive2 vb2 dc 0 sin(0 1m 60e9)
-rsource2 drive2 b2 1k
-lsource2 drive2 b2 1n
-csource2 drive2 b2 1f
-rload rf_out 0 50
+@DRIVE@
 
 .control
 set num_threads=1
 let vs = @vdda[dc]
 
 * fundamental over six periods, after two periods to settle
+* The mean comes off first, because the grid holds both ends of the window and a DC level
+* on c1 would leak into the cosine.
 * A reset before each drive level, because a second transient from the same state stops
 * at its first time point with the HBT's temperature limiter fed a NaN. The reset drops
-* every alter, so the code and the source go in again each time.
+* every alter, so the code and the source or load go in again each time.
 foreach drive @DRIVES@
 @SETUP@
   alter @vdrive[sin] = [ 0 $drive 60e9 ]
-  save v(rf_out)
+  save v(@OUTPUT@)
   tran 0.2p 133.4p 33.4p 0.2p
-  linearize v(rf_out)
+  linearize v(@OUTPUT@)
   let phase = 2 * 3.14159265358979 * 60e9 * time
-  let cosine = 2 * mean(v(rf_out) * cos(phase))
-  let sine = 2 * mean(v(rf_out) * sin(phase))
+  let signal = v(@OUTPUT@) - mean(v(@OUTPUT@))
+  let cosine = 2 * mean(signal * cos(phase))
+  let sine = 2 * mean(signal * sin(phase))
   echo "drive $drive $&cosine $&sine"
   reset
 end

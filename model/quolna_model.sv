@@ -4,7 +4,7 @@
 // bias DAC, replica and comparator close the loop through the chip's own cal_sar, so code,
 // half, cal_done and range_end follow the RTL. The calibrated replica current sets each
 // stage's admittances at 60 GHz, which are chained with the transformers' two-ports into
-// the S21 and the Friis noise figure, and a Rapp law compresses the output amplitude.
+// the S21 and the Friis noise figure, and a Rapp law compresses each stage.
 module quolna_model #(
     // Defaults are the block figures of the model bench at typ, rounded. The bench writes
     // every corner's own into model_params.svh.
@@ -67,9 +67,12 @@ module quolna_model #(
     parameter real STAGE2_NOISE_FACTOR_HIGH = 2.4443,
     parameter real TEMPERATURE = 27.0,
 
-    // output compression, Rapp law on the output amplitude (V into 50 ohm)
-    parameter real OUTPUT_SATURATION = 0.5220,
-    parameter real COMPRESSION_SMOOTHNESS = 0.7757
+    // compression, a Rapp law on each stage's output amplitude (V), stage 1 at c1 and
+    // stage 2 at rf_out into 50 ohm
+    parameter real STAGE1_SATURATION = 1.179,
+    parameter real STAGE1_SMOOTHNESS = 2.076,
+    parameter real STAGE2_SATURATION = 0.4910,
+    parameter real STAGE2_SMOOTHNESS = 0.7830
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -184,6 +187,11 @@ module quolna_model #(
     // a passive block at the die temperature
     function automatic real passive_noise_factor(input real gain);
         return 1.0 + (TEMPERATURE + 273.15) / T0 * (1.0 / gain - 1.0);
+    endfunction
+
+    // Rapp law, output over linear amplitude
+    function automatic real rapp_factor(input real linear, input real saturation, input real smoothness);
+        return 1.0 / (1.0 + (linear / saturation) ** (2.0 * smoothness)) ** (0.5 / smoothness);
     endfunction
 
     // calibration logic
@@ -304,7 +312,24 @@ module quolna_model #(
 
     assign nf_db = 10.0 * $log10(noise_factor);
 
+    // stage 1 into the rest of the chain, V2 / Es = ZL / (A ZL + B + Zs (C ZL + D))
+    chain_t front;
+    chain_t back;
+    complex_t stage1_load;
+    complex_t stage1_transfer;
+
+    assign front = cascade(input_transformer, stage1);
+    assign back = cascade(cascade(interstage, stage2), output_transformer);
+    assign stage1_load = div(add(mul(a_of(back), cplx(Z0, 0.0)), b_of(back)),
+                             add(mul(c_of(back), cplx(Z0, 0.0)), d_of(back)));
+    assign stage1_transfer = div(stage1_load,
+        add(add(mul(a_of(front), stage1_load), b_of(front)),
+            mul(cplx(Z0, 0.0), add(mul(c_of(front), stage1_load), d_of(front)))));
+
     // output with compression
+    // The source's open-circuit voltage is twice rf_in_amp. Stage 1's compression scales
+    // the drive of stage 2, which compresses in turn.
+    real stage1_amplitude;
     real linear_amplitude;
     real phase;
 
@@ -313,10 +338,10 @@ module quolna_model #(
     logic bias_known;
 
     assign bias_known = !$isunknown({code, half});
-    assign linear_amplitude = bias_known ? magnitude(s21) * rf_in_amp : 0.0;
-    assign rf_out_amp = linear_amplitude
-        / (1.0 + (linear_amplitude / OUTPUT_SATURATION) ** (2.0 * COMPRESSION_SMOOTHNESS))
-          ** (0.5 / COMPRESSION_SMOOTHNESS);
+    assign stage1_amplitude = 2.0 * magnitude(stage1_transfer) * rf_in_amp;
+    assign linear_amplitude = bias_known
+        ? magnitude(s21) * rf_in_amp * rapp_factor(stage1_amplitude, STAGE1_SATURATION, STAGE1_SMOOTHNESS) : 0.0;
+    assign rf_out_amp = linear_amplitude * rapp_factor(linear_amplitude, STAGE2_SATURATION, STAGE2_SMOOTHNESS);
     assign phase = rf_in_phase + $atan2(im(s21), re(s21)) * 180.0 / PI;
     assign rf_out_phase = phase > 180.0 ? phase - 360.0 : (phase <= -180.0 ? phase + 360.0 : phase);
 

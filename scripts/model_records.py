@@ -58,7 +58,7 @@ def main():
     write_sweep(fine, powers)
     program = compile_model(args.corner, args.out)
     figures, points = simulate(program, NOMINAL_REFERENCE, fine, len(powers))
-    ip1db = input_1db_point(points)
+    ip1db = input_1db_point(points, figures["model_s21_db"])
     with open(os.path.join(args.out, f"compression_{args.corner}.csv"), "w") as out:
         out.write("pin_dbm,pout_dbm,gain_db\n")
         out.writelines(f"{pin:.2f},{pout:.4f},{pout - pin:.4f}\n" for pin, pout in points)

@@ -9,7 +9,8 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
 
-from model_figures import chain, interpolate, parse_figures, parse_sweep, s21_db, y_to_abcd  # noqa: E402
+from model_figures import (chain, input_impedance, interpolate, parse_figures, parse_sweep, s21_db,  # noqa: E402
+                           voltage_gain, y_to_abcd)
 
 SOURCES = [ROOT / "model/quolna_model.sv", ROOT / "rtl/cal_sar.sv", ROOT / "benches/model_tb.sv"]
 FIGURES = ["model_cal_done", "model_code", "model_half", "model_range_end", "model_replica_ma",
@@ -33,8 +34,10 @@ BIAS = {
     "STAGE2_NOISE_FACTOR_LOW": 1.0,
     "STAGE2_NOISE_FACTOR_HIGH": 1.0,
     "TEMPERATURE": 290.0 - 273.15,
-    "OUTPUT_SATURATION": 10.0,
-    "COMPRESSION_SMOOTHNESS": 1.0,
+    "STAGE1_SATURATION": 10.0,
+    "STAGE1_SMOOTHNESS": 1.0,
+    "STAGE2_SATURATION": 10.0,
+    "STAGE2_SMOOTHNESS": 1.0,
 }
 
 
@@ -46,8 +49,8 @@ def stage(gm, input_conductance=1 / 50, output_conductance=1 / 80):
     return np.array([[input_conductance + 2e-3j, -1e-4j], [gm - 5e-3j, output_conductance + 3e-3j]])
 
 
-def run_model(tmp_path, blocks, reference):
-    parameters = dict(BIAS)
+def run_model(tmp_path, blocks, reference, sweep=(1e-4, 1e-3), **overrides):
+    parameters = dict(BIAS, **overrides)
     for label, matrix in blocks.items():
         for row in range(2):
             for column in range(2):
@@ -55,12 +58,12 @@ def run_model(tmp_path, blocks, reference):
                 parameters[f"{label}_Y{row + 1}{column + 1}_IM"] = matrix[row, column].imag
     (tmp_path / "model_params.svh").write_text(
         ",\n".join(f"    .{name}({value:.15e})" for name, value in parameters.items()) + "\n")
-    (tmp_path / "sweep.txt").write_text("1e-4\n1e-3\n")
+    (tmp_path / "sweep.txt").write_text("".join(f"{amplitude:.15e}\n" for amplitude in sweep))
     subprocess.run(["iverilog", "-g2012", "-I", str(tmp_path), "-s", "model_tb", "-o", str(tmp_path / "tb.vvp"),
                     *map(str, SOURCES)], check=True)
     done = subprocess.run(["vvp", "-n", str(tmp_path / "tb.vvp"), f"+reference={reference}",
                            f"+sweep={tmp_path / 'sweep.txt'}"], check=True, capture_output=True, text=True)
-    return parse_figures(done.stdout, FIGURES), parse_sweep(done.stdout, 2)
+    return parse_figures(done.stdout, FIGURES), parse_sweep(done.stdout, len(sweep))
 
 
 def blocks(gain_low=0.04, gain_high=0.06):
@@ -112,3 +115,29 @@ def test_input_loss_sets_the_noise_figure(tmp_path):
     parts["INPUT"] = series(25.0)
     figures, _ = run_model(tmp_path, parts, 2.03e-3)
     assert figures["model_nf_db"] == pytest.approx(10 * math.log10(1.5), abs=1e-3)
+
+
+def settled_chains(parts):
+    """Chain matrices of the five blocks at the currents of a 2.03 mA calibration."""
+    stage1 = interpolate(parts["STAGE1_LOW"], parts["STAGE1_HIGH"], 4e-3, 5e-3, 4.0625e-3)
+    stage2 = interpolate(parts["STAGE2_LOW"], parts["STAGE2_HIGH"], 1.5e-3, 2.5e-3, 2.03125e-3)
+    return [y_to_abcd(y) for y in (parts["INPUT"], stage1, parts["INTERSTAGE"], stage2, parts["OUTPUT"])]
+
+
+@pytest.mark.parametrize("stage", [1, 2])
+def test_each_stage_compresses_by_1db_at_its_point(tmp_path, stage):
+    # each stage's saturation is set so that it is 1 dB down at 1 mV into the amplifier, and
+    # the other stage stays linear
+    parts = blocks()
+    input_chain, stage1, interstage, stage2, output_chain = settled_chains(parts)
+    s21 = abs(2 * voltage_gain(chain(input_chain, stage1, interstage, stage2, output_chain), 50.0, 50.0))
+    if stage == 1:
+        load = input_impedance(chain(interstage, stage2, output_chain), 50.0)
+        linear = 2 * abs(voltage_gain(chain(input_chain, stage1), 50.0, load)) * 1e-3
+    else:
+        linear = s21 * 1e-3
+    overrides = {f"STAGE{stage}_SATURATION": linear / math.sqrt(10 ** 0.1 - 1)}
+    figures, points = run_model(tmp_path, parts, 2.03e-3, sweep=(1e-6, 1e-3), **overrides)
+    small = points[0][1] - points[0][0]
+    assert small == pytest.approx(figures["model_s21_db"], abs=1e-3)
+    assert points[1][1] - points[1][0] == pytest.approx(small - 1.0, abs=1e-3)
