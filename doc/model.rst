@@ -1,7 +1,7 @@
 Quolna real-number model
 ========================
 
-quolna_model (model/quolna_model.sv) stands in for the whole LNA in chip-level simulation of the receive path. It runs the chip's own rtl/cal_sar.sv against a behavioural bias DAC, replica and comparator, so the calibration state (code, half, cal_done, range_end) follows the RTL cycle by cycle. The calibrated replica current then sets the current of each gain stage, and the stages' admittances at 60 GHz are chained with the three transformers into the S21 of the amplifier. The RF ports carry the amplitude and phase of a 60 GHz carrier as reals, so the mixer model that follows can take rf_out directly, and the noise figure comes out as a real in dB.
+quolna_model (model/quolna_model.sv) stands in for the whole LNA in chip-level simulation of the receive path. It runs the chip's own rtl/cal_sar.sv against a behavioural bias DAC, replica and comparator, so the calibration state (code, half, cal_done, range_end) follows the RTL cycle by cycle. The calibrated replica current then sets the current of each gain stage, and the stages' admittances at 60 GHz are chained with the three transformers into the S21 of the amplifier. Each stage compresses by a law of its own, fitted to a transient of that stage between its real source and load. The RF ports carry the amplitude and phase of a 60 GHz carrier as reals, so the mixer model that follows can take rf_out directly, and the noise figure comes out as a real in dB.
 
 The model holds only equations. Its parameters come from block simulations of the extracted core, the bias DAC and the comparator at the corner, which benches/model.py runs and writes into a generated parameter file. The defaults in the module are the typ figures of that bench, rounded, so a chip bench that does not care about the corner can instantiate it as it is.
 
@@ -10,7 +10,7 @@ Operation
 
 After rst_n is released, cal_sar steps through the code from the MSB and the comparator tells it whether the replica carries less than iref. The comparator decides as cmp_clk rises (the falling edge of clk, where the StrongARM's clocked tail switches on) and holds dec until the next rise, so cal_sar samples a settled decision on the following rising edge of clk. With the default CYCLES_PER_BIT of 4, cal_done rises 30 clock cycles after reset release, and a 50 MHz clock gives 0.6 us. The RF outputs follow the code at every moment, so during the search they show the gain of the trial code, as the chip would.
 
-rf_in_amp is the peak voltage that the source delivers into a matched 50 ohm load, so the available input power in dBm is 10 log10(rf_in_amp^2 / (2 x 50 ohm x 1 mW)). rf_out_amp is the peak voltage across the 50 ohm load. For example, -50 dBm at the input is an rf_in_amp of 1.0 mV, and with the typ parameters of the model bench (CI run on commit ad90221, S21 15.14 dB) the model answers with 5.71 mV at rf_out_amp and a phase shifted by the angle of S21. At -30 dBm the soft compression law already takes 0.2 dB off that.
+rf_in_amp is the peak voltage that the source delivers into a matched 50 ohm load, so the available input power in dBm is 10 log10(rf_in_amp^2 / (2 x 50 ohm x 1 mW)). rf_out_amp is the peak voltage across the 50 ohm load. For example, -50 dBm at the input is an rf_in_amp of 1.0 mV, and with the typ parameters of the model bench (``signoff sim signoff/quolna.toml model --corner typ``, S21 15.14 dB) the model answers with 5.71 mV at rf_out_amp and a phase shifted by the angle of S21. At -30 dBm the soft compression of the output stage already takes 0.19 dB off the gain.
 
 Ports
 -----
@@ -67,11 +67,20 @@ Noise. Each block is taken at the source impedance that the blocks ahead of it p
 
     F = F_in + (F_1 - 1)/G_in + (F_t2 - 1)/(G_in G_1) + (F_2 - 1)/(G_in G_1 G_t2) + (F_out - 1)/(G_in G_1 G_t2 G_2)
 
-Compression. Only the output stage compresses in the model. Its law is the Rapp form on the linear output amplitude x = abs(S21) rf_in_amp,
+Compression. Both stages compress, each by the Rapp law on its own linear output amplitude,
 
-    rf_out_amp = x / (1 + (x / V_sat)^(2p))^(1/(2p))
+    R(x, V_sat, p) = 1 / (1 + (x / V_sat)^(2p))^(1/(2p))
 
-with V_sat and p fitted to a transient of the output stage. The output falls 1 dB below x where (x / V_sat)^(2p) = 10^(p/10) - 1, and the input 1 dB point is found from a power sweep of the model.
+which is the output over the linear amplitude x. The law falls 1 dB where (x / V_sat)^(2p) = 10^(p/10) - 1. Stage 1's linear amplitude is its collector swing on c1, x1 = 2 rf_in_amp abs(V_c1 / E_s), with the source's open-circuit voltage E_s = 2 rf_in_amp behind 50 ohm. V_c1 / E_s comes from the chain of the input transformer and stage 1, loaded by the input impedance of the interstage, stage 2 and the output transformer into 50 ohm:
+
+    Z_L = (A_b Z0 + B_b) / (C_b Z0 + D_b)
+    V_c1 / E_s = Z_L / (A_f Z_L + B_f + Z0 (C_f Z_L + D_f))
+
+where f is the front chain and b the back one. Stage 1's compression scales the drive of stage 2, so with x2 = abs(S21) rf_in_amp R(x1, V_sat1, p1),
+
+    rf_out_amp = x2 R(x2, V_sat2, p2)
+
+The input 1 dB point is found from a power sweep of the model against abs(S21), the small-signal gain. The lowest point of the sweep is not used as the reference, because a Rapp law with p below 1 already compresses by about 0.03 dB at -45 dBm.
 
 Parameters
 ----------
@@ -95,9 +104,16 @@ INPUT_Yij, INTERSTAGE_Yij, OUTPUT_Yij     model_blocks.sp: each transformer with
 STAGEn_NOISE_FACTOR_LOW/HIGH              model_noise.sp: .noise of each stage at 60 GHz, driven through a parallel
                                           R, L and C that give its source impedance, source at 290 K
 TEMPERATURE                               the corner's temperature
-OUTPUT_SATURATION,                        model_compress.sp: eleven transients of the output stage at 60 GHz
-COMPRESSION_SMOOTHNESS                    from 1 to 190 mV, driven through its source impedance into T3 and 50 ohm
+STAGE1_SATURATION,                        model_compress.sp: ten transients of stage 1 at 60 GHz, from 2 to 620 mV
+STAGE1_SMOOTHNESS                         open-circuit through T1 and 50 ohm, into a parallel R, L and C on c1 that
+                                          give the input impedance of the rest of the chain
+STAGE2_SATURATION,                        model_compress.sp: twelve transients of the output stage at 60 GHz
+STAGE2_SMOOTHNESS                         from 1 to 230 mV, driven through its source impedance into T3 and 50 ohm
 ========================================  =========================================================================
+
+Each compression law is held to the measured 1 dB point of its stage, interpolated in log amplitude between the two drives around it, and only the smoothness p is fitted to the rest of the points. A free fit of both parameters left the output stage's law 0.06 dB short of the measured compression at its 1 dB point, and because the compression rises by only about 0.14 dB per dB of drive there, that put the model's input 1 dB point about 0.5 dB too high at typ and 0.8 dB at fast_cold. The anchored law misses the other points by up to 0.2 dB (printed as stageN_fit_error_db), mostly at the heaviest drives.
+
+Before it fits a law, the bench holds the small-signal gain of each transient deck to the same gain computed from the admittances (stage 1 from the source's open-circuit voltage to c1, stage 2 from its drive to rf_out) and fails beyond 0.2 dB, so a source or load element that is not what the chain sees cannot slip into the law.
 
 REPLICA_EMITTERS, STAGE1_EMITTERS and STAGE2_EMITTERS (2, 4 and 2) are the emitter counts of lna_core. The model never takes the amplifier's S21 as a parameter. That figure comes only from the chain of the blocks.
 
@@ -108,7 +124,9 @@ At one corner, as CI runs it::
 
     signoff sim signoff/quolna.toml model --corner slow_hot --samples 0 --out build/signoff/model_slow_hot
 
-The bench prints s21_db, nf_db and ip1db_dbm of the model, transistor_s21_db and transistor_nf_db of the extracted amplifier, from the sp deck itself run inside the bench with the top level in place of its include, s21_error_db, both codes and a few parameters. It also writes model_points.csv (both S21 values and the model's compression curve) for the datasheet. Before printing, it checks that the model settled on the code that its own search of the bias fit predicts and that its S21 matches the same cascade done in Python within 0.01 dB.
+The bench prints s21_db, nf_db and ip1db_dbm of the model, transistor_s21_db and transistor_nf_db of the extracted amplifier, from the sp deck itself run inside the bench with the top level in place of its include, s21_error_db, both codes and a few parameters. It runs the compression testbench benches/compress.sp in the same way and prints its input 1 dB point as transistor_ip1db_dbm, and ip1db_error_db, the magnitude of the difference to the model's. It also prints stage1_ip1db_dbm and stage2_ip1db_dbm, the input 1 dB point that each stage's law would give with the other stage linear, and stage1_compression_db, the part of the 1 dB that stage 1 takes at the model's 1 dB point. It writes model_points.csv (both S21 values and the model's compression curve) for the datasheet. Before printing, it checks that the model settled on the code that its own search of the bias fit predicts, that its S21 matches the same cascade done in Python within 0.01 dB and its input 1 dB point within 0.01 dB, that the compression testbench settled on the same code as sp, and that the testbench's small-signal gain lies within 0.2 dB of sp's S21.
+
+The bench takes about 46 s a corner on one core (about 20 s of it in compress.sp), extraction left out.
 
 ``make model`` runs the bench at CORNER (typ by default) and at the six other corners, then scripts/model_records.py writes to build/model: the compression curve at CORNER in 0.1 dB steps from -50 to 0 dBm, and the calibration at every corner over bench references from 1.0 to 3.6 mA (code, range_end, replica error, S21 and NF).
 
@@ -121,13 +139,84 @@ To use the model in a chip bench, compile it with cal_sar and pass the corner's 
 
     iverilog -g2012 -I build/signoff/model_typ/spec/model/typ model/quolna_model.sv rtl/cal_sar.sv chip_tb.sv
 
+Compression on transistors
+--------------------------
+
+benches/compress.sp measures the input 1 dB point of the whole amplifier on transistors, with the extracted core, the schematic DAC and comparator, 50 ohm at both ports and the code found by the same search as sp. The tone comes from a bench source behind 50 ohm at rf_in, so T1 and the emitter line see the source that they see in use. It rises over 30 ps, to excite less ringing in the transformers, and each drive level is its own transient with a step of at most 0.2 ps. The fundamental at rf_out is taken by Fourier over six whole periods (100 ps) after ten periods of settling, with the mean removed first. The levels are -40 dBm for the small-signal gain and -26 to -10 dBm in 2 dB steps, and model_figures.amplifier_1db_point interpolates the crossing. A ``reset`` comes before each level, because a second transient from the same state fails in the HBT model. It drops every ``alter``, so the code lines are written in again each time.
+
+Hand runs at typ checked the settings. A step of 0.1 ps raised the small-signal gain by 0.024 dB and left the compression at -20 dBm unchanged within 0.003 dB. Settling for 300 ps rather than 167 ps moved the gain by 0.007 dB. A 2.9 ns run at -20 dBm compressed 0.015 dB less than the 267 ps run, so the bias network hardly moves under drive within that time.
+
+From ``signoff sim signoff/quolna.toml model --corner C --samples 0`` at each corner on this tree (model and transistor figures from the same run):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - S21, model (dB)
+     - input 1 dB point, model (dBm)
+     - input 1 dB point, transistors (dBm)
+     - error (dB)
+     - stage 1 alone (dBm)
+     - stage 2 alone (dBm)
+   * - typ
+     - 15.14
+     - -20.31
+     - -20.36
+     - 0.05
+     - -3.8
+     - -20.31
+   * - slow_cold
+     - 13.32
+     - -19.73
+     - -19.76
+     - 0.03
+     - -4.2
+     - -19.72
+   * - slow_hot
+     - 10.75
+     - -16.38
+     - -16.45
+     - 0.06
+     - -3.4
+     - -16.36
+   * - fast_cold
+     - 18.56
+     - -23.11
+     - -23.11
+     - 0.00
+     - -4.1
+     - -23.11
+   * - fast_hot_low
+     - 15.79
+     - -19.54
+     - -19.54
+     - 0.01
+     - -5.2
+     - -19.53
+   * - fast_cold_wcs
+     - 18.99
+     - -23.14
+     - -23.03
+     - 0.11
+     - -3.9
+     - -23.14
+   * - slow_cold_bcs
+     - 12.88
+     - -19.71
+     - -19.79
+     - 0.08
+     - -4.3
+     - -19.70
+
+The output stage compresses first at every corner. Stage 1 alone would reach 1 dB 12 to 19 dB higher, and at the amplifier's 1 dB point it takes between 0.0001 and 0.006 dB of the compression. The output stage compresses at about the same output power at every corner (its output 1 dB point on transistors lies between -7.9 and -4.8 dBm), so the input point follows the gain. The row ip1db_agreement holds the model within 1 dB of the transistors at typ, fast_cold and fast_cold_wcs, and the bench prints the same figure at the other corners.
+
 Limits
 ------
 
 - The model holds 60 GHz only. It has no frequency response, so S11, K and the band edges stay with the sp bench.
 - The stage admittances are interpolated between two currents about 17 % apart. At a code far from the settled one (a reference well off 2.0 mA, or during the search) the gain is extrapolated linearly and drifts from the transistors. At typ the model read 0.70 dB high at a 1.0 mA reference, 0.57 dB at 1.2 mA, 0.16 dB at 1.5 mA, 0.25 dB at 3.0 mA and 0.31 dB at 3.6 mA, against transistor runs at the same code (doc/design_review.rst, Review of the logic and the model).
 - The mismatch of Q1 and Q2 against the replica is not in the model. The ratios are those of the nominal devices.
-- Only the output stage compresses, and it does so without AM-to-PM conversion. A transient of the whole amplifier on transistors at typ, run in the review of the model (doc/design_review.rst), put the input 1 dB point near -20.3 dBm, about 0.45 dB below the model's -19.85 dBm. Stage 1 and the comparator's kickback are left out.
+- The stages compress without AM-to-PM conversion, and each law is a memoryless function of its own linear amplitude. Stage 2's input does not load stage 1 any differently under drive, and the bias network is taken as it stands at small signal.
 - The noise figure is for a 50 ohm source at 290 K. Flicker noise and the noise of the bias network at low frequency are left out.
 - While code or half is unknown (no clock edge yet, or no reset) rf_out_amp is 0, so a chip bench sees a dead bias rather than the gain of code 0. Under reset the code is 0, and the model gives the gain of code 0, as the chip does.
 - The bias is static. The DAC and replica settle at once, with no start-up or step response (startup and bias_step keep those on transistors).
