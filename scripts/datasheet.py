@@ -31,7 +31,7 @@ RF_ROWS = ["s21", "nf", "s11", "rollett_k", "delta", "s21_frozen", "rollett_k_fr
 CIRCUIT_ROWS = ["function", "power", "cal_cycles", "startup", "bias_stability"]
 CALIBRATION_ROWS = ["dac_range_low", "dac_range_high", "dac_half_lsb", "cal_range_end"]
 MISMATCH_ROWS = ["rollett_k_mismatch", "s21_mismatch"]
-MODEL_ROWS = ["model_s21", "model_agreement", "ip1db"]
+MODEL_ROWS = ["model_s21", "model_agreement", "ip1db", "ip1db_agreement"]
 
 NAMES = {
     "s21": "S21 at 60 GHz",
@@ -55,6 +55,7 @@ NAMES = {
     "model_s21": "model S21 at 60 GHz",
     "model_agreement": "model S21 against the transistors",
     "ip1db": "model input 1 dB compression",
+    "ip1db_agreement": "model input 1 dB point against the transistors",
 }
 
 PORTS = [
