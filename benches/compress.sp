@@ -61,6 +61,7 @@ end
 echo "code = $&code"
 
 * one transient a drive level, fundamental over six periods after ten
+* The levels are -40 dBm for the small-signal gain, then -26 to -10 dBm in 2 dB steps.
 * A reset before each level, because a second transient from the same state stops at its
 * first time point with the HBT's temperature limiter fed a NaN. The reset drops every
 * alter, so the code lines go in again from the code found above.
