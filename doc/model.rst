@@ -146,7 +146,7 @@ benches/compress.sp measures the input 1 dB point of the whole amplifier on tran
 
 Hand runs at typ checked the settings. A step of 0.1 ps raised the small-signal gain by 0.024 dB and left the compression at -20 dBm unchanged within 0.003 dB. Settling for 300 ps rather than 167 ps moved the gain by 0.007 dB. A 2.9 ns run at -20 dBm compressed 0.015 dB less than the 267 ps run, so the bias network hardly moves under drive within that time.
 
-From ``signoff sim signoff/quolna.toml model --corner C --samples 0`` at each corner on this tree (model and transistor figures from the same run):
+From ``signoff sim signoff/quolna.toml model --corner C --samples 0`` at each corner on commit 6161722 (model and transistor figures from the same run, and the same again at typ, fast_cold and fast_cold_wcs on commit ce3aa3e):
 
 .. list-table::
    :header-rows: 1
