@@ -111,7 +111,7 @@ STAGE2_SATURATION,                        model_compress.sp: twelve transients o
 STAGE2_SMOOTHNESS                         from 1 to 230 mV, driven through its source impedance into T3 and 50 ohm
 ========================================  =========================================================================
 
-Each compression law is held to the measured 1 dB point of its stage, interpolated in log amplitude between the two drives around it, and only the smoothness p is fitted to the rest of the points. A free fit of both parameters left the output stage's law 0.06 dB short of the measured compression at its 1 dB point, and because the compression rises by only about 0.14 dB per dB of drive there, that put the model's input 1 dB point about 0.5 dB too high at typ and 0.8 dB at fast_cold. The anchored law misses the other points by up to 0.2 dB (printed as stageN_fit_error_db), mostly at the heaviest drives.
+Each compression law is held to the measured 1 dB point of its stage, interpolated in log amplitude between the two drives around it, and only the smoothness p is fitted to the rest of the points. A free fit of both parameters, with the sweep judged against its -45 dBm point, put the model's input 1 dB point 0.5 dB above the transistors at typ and 0.8 dB at fast_cold. Most of that came from the fit, which left the output stage's law 0.06 dB short of the measured compression at its 1 dB point, where the compression rises by only about 0.14 dB per dB of drive. The rest came from the reference point, which the law already compresses. The anchored law misses the other points by up to 0.2 dB (printed as stageN_fit_error_db), mostly at the heaviest drives.
 
 Before it fits a law, the bench holds the small-signal gain of each transient deck to the same gain computed from the admittances (stage 1 from the source's open-circuit voltage to c1, stage 2 from its drive to rf_out) and fails beyond 0.2 dB, so a source or load element that is not what the chain sees cannot slip into the law.
 
