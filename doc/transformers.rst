@@ -219,7 +219,7 @@ Metal1 ground plane, on the typical interconnect stack of the PDK (TopMetal2 3.0
 0.011 ohm per square, 9.73 um of oxide with a relative permittivity of 4.1 between Metal1 and
 TopMetal2, Metal1 at 0.110 ohm per square). The model is written by::
 
-    python3 scripts/emitter_line.py --width 10 --length 83
+    python3 scripts/emitter_line.py --width 10 --length 83 --strap 9.64 2.60 7.11 1.55 --emitters 4
 
 The script takes the inductance and capacitance per unit length from the Hammerstad and Jensen
 microstrip formulas (Z0 65.2 ohm, effective permittivity 3.03), which give 31.4 pH and 7.4 fF for
@@ -228,8 +228,20 @@ the Metal1 return, which is about one skin depth thick, keeps its DC resistance 
 w + 2h. The series resistance is fitted with a DC resistor and two R-L sections to within 6% from
 1 to 120 GHz. It is 0.40 ohm at DC and 1.06 ohm at 60 GHz. The line is split into two
 pi sections. As in the windings, the skin-effect resistors use tc1 = 0.002 and the DC resistor
-uses tc1 = 0.004. The via stack from the emitter up to TopMetal2 is part of the drawn core and is
-not in the model.
+uses tc1 = 0.004.
+
+The strap that joins the Q1 emitters to the e1 pin is drawn in the core, but a
+capacitance-only extraction gives it no inductance, so the model puts it in series ahead of the
+line. ``make gds`` prints its figures: 9.64 um from the core edge to the last emitter, a pad
+2.60 um long and 7.11 um wide, then a strip 1.55 um wide over the four emitters. They go to
+``--strap`` in that order. Each piece takes the per-length inductance of a TopMetal2 microstrip of
+its width on the same stack (0.43 pH/um for the pad, 0.62 pH/um for the strip). The pad carries the
+whole emitter current, while over the emitters the current drops by a quarter at each emitter,
+so each piece of the strip counts with the square of its share. That gives 2.62 pH and 21 mohm
+(TopMetal2 alone, at DC). With the whole current over the full strip it would be 5.5 pH. The
+strap's capacitance is in the extraction already, so the model adds none. Note that the figures
+must follow the layout: a change of Q1's emitter count or of the strap's drawing needs the
+script rerun with the new line that ``make gds`` prints.
 
 The DC drop on the line (1.6 mV at 4 mA) lowers the Q1 current by about 3% against Q2 at the same
 bias, which the stage-to-replica figure of sp includes.

@@ -86,7 +86,31 @@ def fit_ladder(width, length):
     return r_dc, x, targets, z, max(abs(result.fun))
 
 
-def spice_text(width, length, sections):
+def strap(length, pad_length, pad_width, strip_width, emitters):
+    """Series L and R of the drawn strap from the core edge to the Q1 emitters.
+
+    The pad carries the whole emitter current. Over the emitters the current falls by one
+    emitter's share at each emitter, so each piece of the strip counts with the square of the
+    share it carries. Its capacitance is in the extraction already."""
+    def per_metre(width):
+        eps_eff, z0 = microstrip(width)
+        return z0 * math.sqrt(eps_eff) / C0, TM2_SHEET / width
+
+    strip_length = length - pad_length
+    if strip_length <= 0 or emitters < 1:
+        raise ValueError(f"strap of {length * 1e6:.2f} um with a {pad_length * 1e6:.2f} um pad and {emitters} emitters")
+    pieces = [(pad_length, 1.0)]
+    pieces += [(strip_length / emitters / 2, 1.0)]
+    pieces += [(strip_length / emitters, (emitters - k) / emitters) for k in range(1, emitters)]
+    inductance = resistance = 0.0
+    for index, (piece, share) in enumerate(pieces):
+        l_per_m, r_per_m = per_metre(pad_width if index == 0 else strip_width)
+        inductance += l_per_m * piece * share ** 2
+        resistance += r_per_m * piece * share ** 2
+    return inductance, resistance
+
+
+def spice_text(width, length, sections, strap_figures=None):
     eps_eff, z0 = microstrip(width)
     inductance = z0 * math.sqrt(eps_eff) / C0 * length
     capacitance = math.sqrt(eps_eff) / (C0 * z0) * length
@@ -98,13 +122,30 @@ def spice_text(width, length, sections):
         f"* TopMetal2 microstrip {width * 1e6:.1f} um wide and {length * 1e6:.1f} um long over a Metal1 ground:",
         f"* Z0 {z0:.1f} ohm, eeff {eps_eff:.3f}, L {inductance * 1e12:.2f} pH, C {capacitance * 1e15:.2f} fF,"
         f" {sections} sections, resistance fit within {error * 100:.1f} %",
+    ]
+    if strap_figures:
+        strap_l, strap_r = strap(*strap_figures)
+        drawn, pad_length, pad_width, strip_width, emitters = strap_figures
+        lines.append(f"* strap in the core {drawn * 1e6:.2f} um to the last of {emitters} emitters, pad"
+                     f" {pad_length * 1e6:.2f} by {pad_width * 1e6:.2f} um, strip {strip_width * 1e6:.2f} um wide:"
+                     f" L {strap_l * 1e12:.2f} pH, R {strap_r * 1e3:.1f} mohm")
+    lines += [
         ".subckt emitter_line a b gnd",
         "",
         "* skin-effect resistance rises at half the rate of the resistivity",
         f".model line_skin r (tc1={TC_RESISTIVITY / 2} tnom=27)",
         f".model line_dc r (tc1={TC_RESISTIVITY} tnom=27)",
     ]
-    nodes = ["a"] + [f"n{i}" for i in range(1, sections)] + ["b"]
+    start = "a"
+    if strap_figures:
+        start = "s0"
+        lines += [
+            "",
+            "* strap from the core edge to the emitters",
+            f"lstrap a sm {strap_l:.6g}",
+            f"rstrap sm s0 line_dc r={strap_r:.6g}",
+        ]
+    nodes = [start] + [f"n{i}" for i in range(1, sections)] + ["b"]
     for i in range(sections):
         left, right = nodes[i], nodes[i + 1]
         lines += [
@@ -128,10 +169,16 @@ def main():
     parser.add_argument("--width", type=float, default=10.0, help="strip width in um")
     parser.add_argument("--length", type=float, required=True, help="strip length in um")
     parser.add_argument("--sections", type=int, default=2)
+    parser.add_argument("--strap", type=float, nargs=4, metavar=("LENGTH", "PAD_LENGTH", "PAD_WIDTH", "STRIP_WIDTH"),
+                        help="the strap as make gds prints it, in um")
+    parser.add_argument("--emitters", type=int, default=4, help="Q1 emitters along the strap")
     args = parser.parse_args()
 
     width, length = args.width * 1e-6, args.length * 1e-6
-    text, z0, eps_eff, inductance, capacitance = spice_text(width, length, args.sections)
+    strap_figures = None
+    if args.strap:
+        strap_figures = (*[value * 1e-6 for value in args.strap], args.emitters)
+    text, z0, eps_eff, inductance, capacitance = spice_text(width, length, args.sections, strap_figures)
     (ROOT / "spice" / "emitter_line.spice").write_text(text)
 
     print(f"Z0 {z0:.1f} ohm, eeff {eps_eff:.3f}, L {inductance * 1e12:.2f} pH, C {capacitance * 1e15:.2f} fF")
@@ -140,6 +187,9 @@ def main():
     for f, t, m in zip(FIT_FREQUENCIES[::6], targets[::6], z.real[::6]):
         print(f"| {f / 1e9:.1f} | {t:.4f} | {m:.4f} |")
     print(f"| DC | {r_dc:.4f} | {r_dc:.4f} |")
+    if strap_figures:
+        strap_l, strap_r = strap(*strap_figures)
+        print(f"strap: L {strap_l * 1e12:.2f} pH, R {strap_r * 1e3:.1f} mohm")
 
 
 if __name__ == "__main__":
