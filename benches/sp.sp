@@ -119,14 +119,40 @@ foreach pass 1 2
   let k_low = vecmin(rollett)
   let delta_high = vecmax(mag(delta))
 
+  * band figures, 57 to 64 GHz
+  * The band is read from the vectors, 15 points of the 0.5 GHz grid, and both meas results
+  * are held to the same vectors within 1 mdB (meas interpolates), because a failed meas
+  * leaves an older value behind.
+  let hz = real(frequency)
+  let inband = (hz ge 56.9e9) and (hz le 64.1e9)
+  let band_points = mean(inband) * length(inband)
+  let s21_band_low = vecmin(s21db + 1e3 * (1 - inband))
+  let s21_band_high = vecmax(s21db - 1e3 * (1 - inband))
+  let s11_band_high = vecmax(s11db - 1e3 * (1 - inband))
+  let s21_ripple = s21_band_high - s21_band_low
+  let grid60 = hz[118]
+  let band_error = abs(band_points - 15) + abs(grid60 - 60e9) / 1e9
+  let meas_error = abs(s21_at60 - s21db[118]) + abs(s11_worst - s11_band_high)
+  if band_error gt 1e-6
+    echo "error: the sweep puts $&band_points points in 57 to 64 GHz and $&grid60 Hz at index 118"
+  end
+  if meas_error gt 1e-3
+    echo "error: meas gives S21 $&s21_at60 dB at 60 GHz and S11 $&s11_worst dB, the vectors another"
+  end
+  let figures_ok = (band_error lt 1e-6) and (meas_error lt 1e-3)
+
   if $pass = 1
     * curves for the datasheet, in the run folder
     set wr_singlescale
     set wr_vecnames
     wrdata sp_curves.txt s21db s11db rollett
-    echo "code = $&code"
-    echo "s21_db = $&s21_at60"
-    echo "s11_max_db = $&s11_worst"
+    if figures_ok
+      echo "code = $&code"
+      echo "s21_db = $&s21_at60"
+      echo "s11_max_db = $&s11_worst"
+      echo "s21_band_min_db = $&s21_band_low"
+      echo "s21_ripple_db = $&s21_ripple"
+    end
     echo "k_min = $&k_low"
     echo "delta_max = $&delta_high"
 
@@ -154,7 +180,9 @@ foreach pass 1 2
     destroy all
   else
     echo "frozen_code = $&code"
-    echo "s21_frozen_db = $&s21_at60"
+    if figures_ok
+      echo "s21_frozen_db = $&s21_at60"
+    end
     echo "k_frozen_min = $&k_low"
   end
 end
