@@ -9,13 +9,14 @@ Quolna drawn core between its transformer models, S21 at the trimmed replica cur
 vdda vdda 0 {vdd}
 
 * transformers, emitter line and port trims as at the top level
-xt1 rf_in 0 b1 vb1 0 xfmr_nonflipped
-xtrim_in rf_in 0 cap_cmim w=3.34u l=3.34u m=1
+xt1 t1_primary 0 b1 vb1 0 xfmr_nonflipped
+xblock_in rf_in t1_primary cap_cmim w=6.50u l=6.50u m=1
+xtrim_in rf_in 0 cap_cmim w=1.14u l=1.14u m=1
 xdut b1 c1 e1 b2 c2 nb vb1 vb2 cs 0 lna_core
 xline e1 0 0 emitter_line
 xt2 c1 vdda b2 vb2 0 xfmr_flipped
 xt3 c2 vdda rf_out 0 0 xfmr_nonflipped
-xtrim_out rf_out 0 cap_cmim w=3.00u l=3.00u m=1
+xtrim_out rf_out 0 cap_cmim w=1.50u l=1.50u m=1
 
 * bench current into nb, trimmed below
 ibias vdda nb dc 2m

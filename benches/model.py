@@ -24,7 +24,7 @@ MODEL_SOURCES = [os.path.join(ROOT, "model/quolna_model.sv"), os.path.join(ROOT,
 
 REFERENCE = 2.0e-3
 FREQUENCY = 60e9
-EMITTERS = {"replica": 2, "stage1": 4, "stage2": 2}
+EMITTERS = {"replica": 2, "stage1": 3, "stage2": 2}
 CODE_SPAN = 5
 DRIVES = [1e-3, 10e-3, 20e-3, 30e-3, 45e-3, 60e-3, 80e-3, 100e-3, 125e-3, 155e-3, 190e-3]
 SWEEP_START = -45.0
@@ -187,7 +187,8 @@ def main():
     # admittances of the stages at two codes and of the transformers
     deck = write_deck("model_blocks.sp", "model_blocks.sp", {
         "@CORE@": core,
-        "@INPUT_TRANSFORMER@": "\n".join([place(instances, "xt1", rf_in="t1_in", b1="t1_out", vb1="0", vss="0"),
+        "@INPUT_TRANSFORMER@": "\n".join([place(instances, "xt1", b1="t1_out", vb1="0", vss="0"),
+                                          place(instances, "xblock_in", rf_in="t1_in"),
                                           place(instances, "xtrim_in", rf_in="t1_in", vss="0")]),
         "@INTERSTAGE@": place(instances, "xt2", c1="t2_in", vdda="0", b2="t2_out", vb2="0", vss="0"),
         "@OUTPUT_TRANSFORMER@": "\n".join([place(instances, "xt3", c2="t3_in", vdda="0", rf_out="t3_out", vss="0"),

@@ -88,7 +88,7 @@ foreach pass 1 2
     * Each collector takes its DC current through the winding above it, which is outside the
     * drawn core, so this probe holds after extraction. The emitter counts are those of lna_core.
     let replica_emitters = 2
-    let stage1_emitters = 4
+    let stage1_emitters = 3
     let stage2_emitters = 2
     let replica_per_emitter = replica_ma / replica_emitters
     let stage1_per_emitter = -l.xdut.xt2.lp#branch * 1000 / stage1_emitters

@@ -288,8 +288,10 @@ def draw_stage(x, y, devices):
     width = trim["w"] * 1e6 + 1.2
     if degenerated(devices):
         # base: B strip down to a stack under Q, the base trim to its right
+        # The drop stops at the strip's top edge, because with an odd Nx it runs under the
+        # middle collector finger, which a wire end widened past the strip would crowd (M1.b).
         xb, yb = xc, box.bottom - NEAR - PAD
-        wire("Metal1", [(xb, pins["B"].center().y), (xb, yb)])
+        rect("Metal1", xb - WIRE / 2, yb - WIRE / 2, xb + WIRE / 2, pins["B"].top)
         stack(xb, yb, "Metal1", "TopMetal1")
         base_trim = place("cmim", xb + PAD + NEAR, yb - width / 2, w=um(trim["w"]), l=um(trim["l"]))
     else:

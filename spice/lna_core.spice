@@ -2,10 +2,10 @@
 
 .subckt lna_core b1 c1 e1 b2 c2 nb vb1 vb2 cs vss
 
-* stage 1, 4 emitters at 4 mA, emitter out on e1 to the degeneration line
+* stage 1, 3 emitters at 3 mA, emitter out on e1 to the degeneration line
 * Its input resistance comes from the line (wT Le), so it carries no shunt feedback. With f on
 * vss the second series RC is a collector damper like the first, and the two share the damping.
-xq1 b1 c1 e1 vss vss gain_stage nx=4 base_w=1.21u base_l=1.21u collector_w=1.25u collector_l=1.25u
+xq1 b1 c1 e1 vss vss gain_stage nx=3 base_w=1.21u base_l=1.21u collector_w=1.25u collector_l=1.25u
 + damp_l=22.10u feedback_l=11.05u block_w=1.25u block_l=1.25u
 
 * stage 2, 2 emitters at 2 mA, emitter on vss, shunt feedback with f on b2
