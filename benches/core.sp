@@ -15,8 +15,10 @@ xtrim_in rf_in 0 cap_cmim w=1.14u l=1.14u m=1
 xdut b1 c1 e1 b2 c2 nb vb1 vb2 cs 0 lna_core
 xline e1 0 0 emitter_line
 xt2 c1 vdda b2 vb2 0 xfmr_flipped
-xt3 c2 vdda rf_out 0 0 xfmr_nonflipped
+xt3 c2 vdda t3_secondary 0 0 xfmr_nonflipped
+xblock_out t3_secondary rf_out cap_cmim w=7.00u l=7.00u m=1
 xtrim_out rf_out 0 cap_cmim w=1.50u l=1.50u m=1
+xbleed_out rf_out 0 0 rppd w=0.5u l=10u b=0 m=1
 
 * bench current into nb, trimmed below
 ibias vdda nb dc 2m

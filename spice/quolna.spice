@@ -23,9 +23,14 @@ xline e1 vss vss emitter_line
 * flipped interstage
 xt2 c1 vdda b2 vb2 vss xfmr_flipped
 
-* output match, secondary grounds rf_out
-xt3 c2 vdda rf_out vss vss xfmr_nonflipped
+* output match, rf_out AC-coupled to the T3 secondary
+* The series MIM retunes the output toward the low edge of the band, which lifts the smallest
+* S21 from 57 to 64 GHz. The rppd bleed (about 5 kohm) gives the pad a DC path and holds
+* abs(delta) below 1 at the low end of the sweep, where both ports are now blocked.
+xt3 c2 vdda t3_secondary vss vss xfmr_nonflipped
+xblock_out t3_secondary rf_out cap_cmim w=7.00u l=7.00u m=1
 xtrim_out rf_out vss cap_cmim w=1.50u l=1.50u m=1
+xbleed_out rf_out vss vss rppd w=0.5u l=10u b=0 m=1
 
 xdac vdda vss nb code4 code3 code2 code1 code0 half bias_dac
 
