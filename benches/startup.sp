@@ -6,7 +6,7 @@ Quolna bias DAC start-up from 0 V, fast and slow supply ramps
 .param tramp=10n
 .param tstop=2u
 
-* Supply ramps of 10 ns and 5 us. The DAC current follows vdda while it still rises,
+* Supply ramps of 10 ns and 5 us. The reference current follows vdda while it still rises,
 * so a linear ramp spends its last 10% inside the settling time; 5 us keeps that to 500 ns.
 * Code 16 follows the supply through kit buffers.
 vdda vdda 0 pwl(0 0 {tramp} {vdd})
@@ -34,9 +34,10 @@ vics cs_src cs 0
 .control
 set num_threads=1
 
-* Code 16 is 32 units, 2.0 mA at slow_cold. A current that ends below
-* 80% of that is a reference that did not start.
-let i_design = 2.0e-3
+* We time and judge the local reference itself, the drain current of MB (the PTAT plus CTAT
+* branch b, 11.5 uA by design), so that a live reference is not called dead when the DAC
+* output loses current near its compliance limit. The name follows the xschem netlist of bias_dac.
+let i_design = 11.5e-6
 let worst = 0
 
 foreach ramp 10e-9 5e-6
@@ -44,12 +45,14 @@ foreach ramp 10e-9 5e-6
   let tstop_value = $ramp + 2e-6
   alterparam tstop = $&tstop_value
   reset
-  save i(vidac) v(vdda)
+  save @n.xdac.xmb.nsg13_lv_pmos[ids] i(vidac) v(vdda)
   run
-  linearize i(vidac) v(vdda)
+  let i_ref = @n.xdac.xmb.nsg13_lv_pmos[ids]
+  linearize v(vdda) i(vidac) i_ref
   let t = time
   let vd = v(vdda)
-  let i_out = i(vidac)
+  let i_out = abs(i_ref)
+  let i_dac_final = 1e3 * i(vidac)[length(t) - 1]
   let t90 = vecmin(t + 1 - (vd gt 0.9 * vecmax(vd)))
   let final_win = (t gt vecmax(t) - 100e-9)
   let i_final = mean(i_out * final_win) / mean(final_win)
@@ -61,8 +64,8 @@ foreach ramp 10e-9 5e-6
   if i_final lt 0.8 * i_design
     let t_settle = 1e6
   end
-  let i_final_ma = 1e3 * i_final
-  echo "ramp $ramp s: final $&i_final_ma mA, settled after $&t_settle ns"
+  let i_final_ua = 1e6 * i_final
+  echo "ramp $ramp s: reference $&i_final_ua uA, DAC output $&i_dac_final mA, settled after $&t_settle ns"
   if t_settle gt worst
     let worst = t_settle
   end

@@ -42,9 +42,11 @@ unit_w, unit_l = 36, "0.5e-6"
 base_units = 16
 bits = [("4", 16), ("3", 8), ("2", 4), ("1", 2), ("0", 1)]
 dac = [
-    ("Reference: ratio N = 8, PTAT dVbe/R2 plus CTAT Vbe/R1 forced by the OTA, about 11.5 uA a branch",
-     [mos(P, "MA", "6e-6", unit_l, 1, "a", "pg", "vdda", "vdda"),
-      mos(P, "MB", "6e-6", unit_l, 1, "b", "pg", "vdda", "vdda"),
+    ("Reference: ratio N = 8, PTAT dVbe/R2 plus CTAT Vbe/R1 forced by the OTA, about 11.5 uA a branch. MCA and MCB hold the drains of MA and MB near vr, where the output amplifier also holds the units, so the unit to MB ratio stays 6 in any region",
+     [mos(P, "MA", "6e-6", unit_l, 1, "ad", "pg", "vdda", "vdda"),
+      mos(P, "MB", "6e-6", unit_l, 1, "bd", "pg", "vdda", "vdda"),
+      mos(P, "MCA", "16e-6", unit_l, 4, "a", "vg", "ad", "vdda"),
+      mos(P, "MCB", "16e-6", unit_l, 4, "b", "vg", "bd", "vdda"),
       npn("Q1", "a", "a", "vss")] +
      [npn(f"Q2{k}", "e", "e", "vss") for k in "ABCDEFGH"] +
      [res("R1A", "0.5e-6", "187e-6", "a", "vss"), res("R1B", "0.5e-6", "187e-6", "b", "vss"),
@@ -66,21 +68,37 @@ dac = [
            mos(N, f"MIN{b}", "0.5e-6", "0.13e-6", 1, f"cb{b}", f"code{b}", "vss", "vss")] for b, _ in bits], []) +
      [mos(P, "MIPH", "1e-6", "0.13e-6", 1, "hb", "half", "vdda", "vdda"),
       mos(N, "MINH", "0.5e-6", "0.13e-6", 1, "hb", "half", "vss", "vss")]),
-    ("Current bits, one PMOS of 36u/0.5u per unit (moderate inversion, 58 uA at slow_cold, saturated at 0.15 V). The 16 always-on units and the 31 of the bits span 1 to 2.94, which holds the code that the replica needs at every corner with the Qb to Qr area ratio at its 3 sigma points (0.737 and 1.358). Each bit is steered to out or to the dump diode QD, which sits near the Vbe of out, so the gate line sees almost no kick. Switches are 15u/0.13u per unit, so every bit drops the same few mV",
+    ("Current bits, one PMOS of 36u/0.5u per unit. The 16 always-on units and the 31 of the bits span 1 to 2.94, which holds the code that the replica needs at every corner with the Qb to Qr area ratio at its 3 sigma points (0.737 and 1.358). Each bit is steered to sum or to the dump diode QD. On-switches are 30u/0.13u per unit, so every bit drops the same few mV",
      [mos(P, "MBASE", f"{base_units * unit_w}e-6", unit_l, base_units * 6, "xb", "pg", "vdda", "vdda"),
-      mos(P, "SBASE", f"{base_units * 15}e-6", "0.13e-6", base_units * 2, "out", "vss", "xb", "vdda")] +
+      mos(P, "SBASE", f"{base_units * 30}e-6", "0.13e-6", base_units * 4, "sum", "vss", "xb", "vdda")] +
      sum([[mos(P, f"MU{b}", f"{k * unit_w}e-6", unit_l, k * 6, f"x{b}", "pg", "vdda", "vdda"),
-           mos(P, f"SON{b}", f"{k * 15}e-6", "0.13e-6", k * 2, "out", f"cb{b}", f"x{b}", "vdda"),
+           mos(P, f"SON{b}", f"{k * 30}e-6", "0.13e-6", k * 4, "sum", f"cb{b}", f"x{b}", "vdda"),
            mos(P, f"SOFF{b}", f"{k * 15}e-6", "0.13e-6", k * 2, "dump", f"code{b}", f"x{b}", "vdda")]
           for b, k in bits], []) +
      [mos(P, "MUH", f"{unit_w // 2}e-6", unit_l, 3, "xh", "pg", "vdda", "vdda"),
-      mos(P, "SONH", "7.5e-6", "0.13e-6", 1, "out", "hb", "xh", "vdda"),
+      mos(P, "SONH", "15e-6", "0.13e-6", 2, "sum", "hb", "xh", "vdda"),
       mos(P, "SOFFH", "7.5e-6", "0.13e-6", 1, "dump", "half", "xh", "vdda"),
       npn("QD", "dump", "dump", "vss", 2)]),
+    ("Output stage: MC passes sum to out, and its gate cg is driven so that the unit drains (xb) sit at the drain of MB (bd). The units then keep their current while out rises, up to MC fully on, which is about 20 mV above out at 4 mA",
+     [mos(P, "MC", "2000e-6", "0.13e-6", 200, "out", "cg", "sum", "vdda")]),
+    ("Level vr = vdda - I R for the drains of MA, MB and the units, about 70 mV below vdda at 0 C. MDV sets the gate of MCA and MCB one Vsg below vr",
+     [res("RR", "0.5e-6", "16e-6", "vdda", "vr"),
+      mos(P, "MDV", "16e-6", unit_l, 4, "vg", "vg", "vr", "vdda"),
+      mos(N, "MNR", "2e-6", "2e-6", 1, "vg", "vn", "vss", "vss")]),
+    ("Output amplifier, two stages with Miller compensation. NMOS inputs sit near vdda - 70 mV, so the pair is narrow and the loads wide to keep the pair out of triode",
+     [mos(N, "MRA", "2e-6", "1e-6", 1, "dr", "xb", "tr", "vss"),
+      mos(N, "MRB", "2e-6", "1e-6", 1, "o1", "bd", "tr", "vss"),
+      mos(P, "MLA", "20e-6", unit_l, 5, "dr", "dr", "vdda", "vdda"),
+      mos(P, "MLB", "20e-6", unit_l, 5, "o1", "dr", "vdda", "vdda"),
+      mos(N, "MRT", "4e-6", "2e-6", 1, "tr", "vn", "vss", "vss"),
+      mos(P, "MP2", "40e-6", unit_l, 10, "cg", "o1", "vdda", "vdda"),
+      mos(N, "MN2", "4e-6", "2e-6", 1, "cg", "vn", "vss", "vss"),
+      cap(C, "CC", "o1", "cg", w="14.14e-6", l="14.14e-6")]),
     ("Wire loads",
      [cap(W, "CWPG", "pg", "vss", C="150f"), cap(W, "CWOUT", "out", "vss", C="80f"),
       cap(W, "CWDUMP", "dump", "vss", C="50f"), cap(W, "CWA", "a", "vss", C="10f"),
-      cap(W, "CWB", "b", "vss", C="10f")]),
+      cap(W, "CWB", "b", "vss", C="10f"), cap(W, "CWSUM", "sum", "vss", C="80f"),
+      cap(W, "CWCG", "cg", "vss", C="30f")]),
 ]
 schematic(f"{OUT}/bias_dac.sch",
           [("vdda", "iopin"), ("vss", "iopin"), ("out", "iopin"), ("code4", "ipin"), ("code3", "ipin"),
