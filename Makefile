@@ -7,7 +7,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 KLAYOUT ?= klayout
 SIGNOFF ?= signoff
 CONFIG := signoff/quolna.toml
-CORNER_BENCHES := sp calsim startup bias_step dac_range model
+CORNER_BENCHES := sp calsim startup bias_step dac_range dac_compliance model
 BENCHES := $(CORNER_BENCHES) logic flow
 
 CELLS := gain_stage bias_mirror bias_dac strongarm
