@@ -92,7 +92,7 @@ dac = [
       mos(N, "MRT", "4e-6", "2e-6", 1, "tr", "vn", "vss", "vss"),
       mos(P, "MP2", "640e-6", unit_l, 160, "cg", "o1", "vdda", "vdda"),
       mos(N, "MN2", "32e-6", "2e-6", 8, "cg", "vn", "vss", "vss"),
-      cap(C, "CC", "o1", "cg", w="14.14e-6", l="14.14e-6")]),
+      cap(C, "CC", "o1", "cg", w="11.55e-6", l="11.55e-6")]),
     ("Dump sink: MDS takes the current of the bits that are off and holds dump at sum, so the drains of the off units sit where they will be when their bit turns on",
      [mos(N, "MRA2", "2e-6", "1e-6", 1, "dr2", "dump", "tr2", "vss"),
       mos(N, "MRB2", "2e-6", "1e-6", 1, "gd", "sum", "tr2", "vss"),
