@@ -49,6 +49,9 @@ foreach ramp 10e-9 5e-6
   run
   let i_ref = @n.xdac.xmb.nsg13_lv_pmos[ids]
   linearize v(vdda) i(vidac) i_ref
+
+  * A reference that cannot be read leaves the ramp at 1e6 ns, never at a stale or zero time.
+  let t_settle = 1e6
   let t = time
   let vd = v(vdda)
   let i_out = abs(i_ref)
