@@ -27,14 +27,16 @@ PNG_LIMIT = 100_000
 # a curve must agree with the figure that its own run printed
 AGREE_DB = 0.01
 
-RF_ROWS = ["s21", "nf", "s11", "rollett_k", "delta", "s21_frozen", "rollett_k_frozen"]
+RF_ROWS = ["s21", "s21_band", "s21_ripple", "nf", "s11", "rollett_k", "delta", "s21_frozen", "rollett_k_frozen"]
 CIRCUIT_ROWS = ["function", "power", "cal_cycles", "startup", "bias_stability"]
-CALIBRATION_ROWS = ["dac_range_low", "dac_range_high", "dac_half_lsb", "cal_range_end"]
-MISMATCH_ROWS = ["rollett_k_mismatch", "s21_mismatch"]
+CALIBRATION_ROWS = ["dac_range_low", "dac_range_high", "dac_half_lsb", "dac_compliance", "cal_range_end"]
+MISMATCH_ROWS = ["rollett_k_mismatch", "s21_mismatch", "nf_mismatch"]
 MODEL_ROWS = ["model_s21", "model_agreement", "ip1db", "ip1db_agreement"]
 
 NAMES = {
     "s21": "S21 at 60 GHz",
+    "s21_band": "smallest S21, 57 to 64 GHz",
+    "s21_ripple": "S21 ripple, 57 to 64 GHz",
     "nf": "noise figure at 60 GHz",
     "s11": "largest S11, 57 to 64 GHz",
     "rollett_k": "smallest Rollett K, 1 to 120 GHz",
@@ -49,9 +51,11 @@ NAMES = {
     "dac_range_low": "DAC codes to spare below the code needed",
     "dac_range_high": "DAC codes to spare above the code needed",
     "dac_half_lsb": "half a DAC step against the reference",
+    "dac_compliance": "code-31 current lost 20 mV above the bias device",
     "cal_range_end": "range_end after calibration",
     "rollett_k_mismatch": "smallest Rollett K, 1 to 120 GHz",
     "s21_mismatch": "S21 at 60 GHz",
+    "nf_mismatch": "noise figure at 60 GHz",
     "model_s21": "model S21 at 60 GHz",
     "model_agreement": "model S21 against the transistors",
     "ip1db": "model input 1 dB compression",
@@ -59,8 +63,8 @@ NAMES = {
 }
 
 PORTS = [
-    ("rf_in", "input", "RF input, 50 ohm, DC-grounded through the input transformer"),
-    ("rf_out", "output", "RF output, 50 ohm, DC-grounded through the output transformer"),
+    ("rf_in", "input", "RF input, 50 ohm, AC-coupled to the input transformer through a series MIM, no DC path on the pin"),
+    ("rf_out", "output", "RF output, 50 ohm, AC-coupled from the output transformer through a series MIM, about 5 kohm to vss"),
     ("vdda", "supply", "gain stages, bias DAC and comparator"),
     ("vddd", "supply", "calibration logic, at the voltage of vdda"),
     ("vss", "ground", "common ground"),

@@ -55,8 +55,8 @@ Two rows of our own are not met, after three recorded attempts. Over 20 mismatch
 
 | port | direction | description |
 |---|---|---|
-| rf_in | input | 50 ohm, DC-grounded through the T1 primary |
-| rf_out | output | 50 ohm, DC-grounded through the T3 secondary |
+| rf_in | input | 50 ohm, AC-coupled to the T1 primary through a series MIM, no DC path on the pin |
+| rf_out | output | 50 ohm, AC-coupled from the T3 secondary through a series MIM, about 5 kohm to vss |
 | vdda | supply | 1.08 to 1.32 V, gain stages, bias, comparator |
 | vddd | supply | 1.08 to 1.32 V, calibration logic, equal to vdda |
 | vss | ground | |
