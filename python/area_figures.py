@@ -110,11 +110,11 @@ def pin_code(deck, code):
     return deck.replace(marker, "\n".join(lines + [marker]))
 
 
-def parse_printed(text):
-    """The figures of the first pass from ngspice's output; every one must be there, once."""
+def parse_printed(text, names=PRINTED):
+    """The figures named from ngspice's output; every one must be there, once."""
     values = {}
     for name, value in re.findall(r"^(\w+) = (\S+)\s*$", text, re.M):
-        if name in PRINTED:
+        if name in names:
             if name in values:
                 raise SplitError(f"{name} printed twice")
             try:
@@ -123,7 +123,7 @@ def parse_printed(text):
                 raise SplitError(f"{name} = {value} is not a number") from None
             if not math.isfinite(values[name]):
                 raise SplitError(f"{name} = {value} is not finite")
-    missing = [name for name in PRINTED if name not in values]
+    missing = [name for name in names if name not in values]
     if missing:
         raise SplitError(f"not printed: {', '.join(missing)}")
     return values
@@ -148,3 +148,25 @@ def shares(nominal, both, device, current):
             "device_share": abs(change_device) / total if total else None,
         }
     return out
+
+
+def scale_element(text, subckt, names, factor):
+    """The deck with the value of each named two-terminal element in subckt multiplied by factor."""
+    lines = text.splitlines()
+    inside, found = False, set()
+    for index, line in enumerate(lines):
+        words = line.split()
+        if words[:2] == [".subckt", subckt]:
+            inside = True
+        elif inside and words and words[0] == ".ends":
+            inside = False
+        elif inside and words and words[0] in names:
+            if len(words) != 4:
+                raise SplitError(f"{words[0]} in {subckt} is not a plain two-terminal element")
+            words[3] = f"{float(words[3]) * factor:.6g}"
+            lines[index] = " ".join(words)
+            found.add(words[0])
+    missing = sorted(set(names) - found)
+    if missing:
+        raise SplitError(f"no {', '.join(missing)} in {subckt}")
+    return "\n".join(lines) + "\n"

@@ -5,8 +5,8 @@ import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
-from area_figures import (SplitError, one_pass, parse_printed, pin_code, read_subckts, shares,  # noqa: E402
-                        split_feed, stage_devices)
+from area_figures import (SplitError, one_pass, parse_printed, pin_code, read_subckts, scale_element,  # noqa: E402
+                          shares, split_feed, stage_devices)
 
 CASES = ROOT / "tests" / "cases"
 
@@ -124,3 +124,24 @@ def test_pin_code():
         pin_code(deck, 32)
     with pytest.raises(SplitError):
         pin_code("op\n", 3)
+
+
+def test_scale_element():
+    deck = (".subckt xfmr_nonflipped p1 p2 s1 s2 sub\nck_1 p1 s1 3.1e-14\nck_2 p2 s2 3.1e-14\n.ends\n"
+            ".subckt xfmr_flipped p1 p2 s1 s2 sub\nck_1 p1 s1 2.4e-15\n.ends\n")
+    out = scale_element(deck, "xfmr_nonflipped", ["ck_1", "ck_2"], 2)
+    assert "ck_1 p1 s1 6.2e-14" in out and "ck_2 p2 s2 6.2e-14" in out
+    assert "ck_1 p1 s1 2.4e-15" in out
+    half = scale_element(deck, "xfmr_nonflipped", ["ck_1"], 0.5)
+    assert "ck_1 p1 s1 1.55e-14" in half and "ck_2 p2 s2 3.1e-14" in half
+    with pytest.raises(SplitError):
+        scale_element(deck, "xfmr_flipped", ["ck_1", "ck_2"], 2)
+    with pytest.raises(SplitError):
+        scale_element(deck.replace("ck_2 p2 s2 3.1e-14", "ck_2 p2 s2 3.1e-14 tc1=0"), "xfmr_nonflipped", ["ck_2"], 2)
+
+
+def test_named_figures():
+    values = parse_printed(text("as_run.log"), ["s11_max_db", "delta_max"])
+    assert values == {"s11_max_db": -15.8, "delta_max": 0.91}
+    with pytest.raises(SplitError):
+        parse_printed(text("as_run.log"), ["k_frozen_min"])
