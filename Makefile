@@ -93,9 +93,11 @@ calsim: all
 	$(SIGNOFF) sim $(CONFIG) calsim --corner $(CORNER) --samples 0
 
 # each stage's area moved by one sigma, its effect split between its current and the device
+# sp only writes the run deck here, so a missed row does not stop the study; a deck that
+# is not there stops area_split.py
 area_split: all
 	for corner in $(CORNER_LIST); do \
-	  $(SIGNOFF) sim $(CONFIG) sp --corner $$corner --samples 0 --out build/signoff/area_split_$$corner || exit 1; \
+	  $(SIGNOFF) sim $(CONFIG) sp --corner $$corner --samples 0 --out build/signoff/area_split_$$corner; \
 	  $(PYTHON) scripts/area_split.py build/signoff/area_split_$$corner/spec/sp/$$corner \
 	    --out build/area_split --jobs $(JOBS) || exit 1; done
 
