@@ -12,6 +12,7 @@ vdda vdda 0 {vdd}
 xt1 t1_primary 0 b1 vb1 0 xfmr_nonflipped
 xblock_in rf_in t1_primary cap_cmim w=6.50u l=6.50u m=1
 xtrim_in rf_in 0 cap_cmim w=1.14u l=1.14u m=1
+xbleed_in rf_in 0 0 rppd w=0.5u l=10u b=0 m=1
 xdut b1 c1 e1 b2 c2 nb vb1 vb2 cs 0 lna_core
 xline e1 0 0 emitter_line
 xt2 c1 vdda b2 vb2 0 xfmr_flipped

@@ -70,7 +70,7 @@ PORTS = [
     ("vss", "ground", "common ground"),
     ("iref", "input", "reference current into the replica collector, 2.0 mA, at most 10 pF on the pin"),
     ("clk", "input", "calibration clock, 50 MHz"),
-    ("rst_n", "input", "active-low reset, released at least 1 us after vdda passes 90%"),
+    ("rst_n", "input", "active-low reset, released at least 1 us after vdda has settled within 1 % of its final value"),
     ("cal_done", "output", "high once the calibration code is final"),
     ("cal_start", "input", "a rising edge starts a new calibration without a reset, held two clk cycles at each level"),
     ("override", "input", "high puts override_code and override_half on the DAC and stops the search; its fall starts a calibration"),

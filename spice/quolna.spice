@@ -10,10 +10,12 @@
 * input match, rf_in AC-coupled to the T1 primary
 * The series MIM takes part of the primary's reactance out, which moves the source impedance
 * at the Q1 base toward its noise match near 60 GHz, and the emitter line gives the real part
-* at the base (about wT Le). A lossless element at a port leaves K as it was.
+* at the base (about wT Le). A lossless element at a port leaves K as it was. The rppd bleed
+* (about 5 kohm) gives the pad a DC path, as at rf_out.
 xt1 t1_primary vss b1 vb1 vss xfmr_nonflipped
 xblock_in rf_in t1_primary cap_cmim w=6.50u l=6.50u m=1
 xtrim_in rf_in vss cap_cmim w=1.14u l=1.14u m=1
+xbleed_in rf_in vss vss rppd w=0.5u l=10u b=0 m=1
 
 xcore b1 c1 e1 b2 c2 nb vb1 vb2 iref vss lna_core
 

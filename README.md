@@ -62,7 +62,7 @@ Two rows of our own are not met, after three recorded attempts. Over 20 mismatch
 | vss | ground | |
 | iref | input | reference current, 2.0 mA nominal, sourced into the replica collector; at most 10 pF on the pin |
 | clk | input | 50 MHz calibration clock |
-| rst_n | input | active-low reset, released at least 1 us after vdda passes 90% |
+| rst_n | input | active-low reset, released at least 1 us after vdda has settled within 1 % of its final value (a supply monitor or power-good, not a 90 % threshold, because a slow ramp would calibrate at a low supply) |
 | cal_done | output | high once the code is final |
 | cal_start | input | a rising edge starts a new calibration without a reset, also during a search (synchronised to clk) |
 | override | input | while high, the DAC takes override_code and override_half and the search stops, and its fall starts a new calibration (synchronised to clk) |
