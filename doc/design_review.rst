@@ -204,3 +204,83 @@ cal_start, the code override, the readback and the real-number model were review
      - low
      - rf_out_amp is now 0 while code or half is unknown.
      - an Icarus run of the model before its first clock edge.
+
+Second review of the landed design
+----------------------------------
+
+Once every row of the specification was met, the landed design was read again for what it would do in a product: across the band rather than at 60 GHz, over mismatch as well as corners, and with the model's compression held to the transistors. Its seven findings:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 8 36 24
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S21 peaks at 47.5 to 49 GHz at every corner and falls 2.2 to 2.3 dB from 57 to 64 GHz. At slow_hot it is 9.46 dB at 64 GHz, below 10 dB in the band whose S11 the specification judges, and NF has 0.12 dB of margin.
+     - high
+     - rf_in and rf_out AC-coupled through series MIMs (K does not see a lossless port network), Q1 at three emitters, a 112 um emitter line. The smallest S21 in the band is now above 10 dB at every corner and NF has about 0.5 dB of margin. The peak could not be moved into the band, so the ripple stays above 2 dB, with its attempts in signoff/pending. The 12 dB aim at 60 GHz is missed at slow_hot.
+     - sp rows s21_band and s21_ripple at every corner, and s21 and nf.
+   * - Over 100 samples of sp, S21 at slow_hot falls below 10 dB in 13, NF passes 7 dB in 14, and K at fast_cold_wcs falls below 1 in 22. K fails once stage 2 runs about 10 % high.
+     - high
+     - Measured first: about 86 % of stage 2's effect on K and most of the NF spread come from the device's own area (capacitance and resistance), not its current (make area_split). So the margin came from the RF chain (K 1.24 to 1.72 at fast_cold_wcs) rather than a bias change. Over 100 samples of the new chain (on 2d862be, before the DAC change and the rf_in bleed) S21 and K hold in every sample and NF fails one (7.04 dB). S11 at fast_cold_wcs passes -7 dB in 3 of 100, which no row judges.
+     - rows rollett_k_mismatch, s21_mismatch and the new nf_mismatch over 20 samples; the 100-sample records in the design notes.
+   * - At slow_cold the MSB trial step takes the replica only from 0.997 to 1.911 mA (1.338 to 2.477 mA at slow_cold_bcs), because the DAC's output loses current as nb rises, and the start-up row, which judges the current at the output, would call a live reference dead once nb rose further.
+     - medium
+     - A regulated output stage holds the units' drains at the drain of the device they mirror, so the code-31 current loses 0.11 % at slow_cold and 0.29 % at slow_cold_bcs over 20 mV, against 5.04 % and 9.19 %. The start-up row judges the reference's own branch.
+     - new row dac_compliance at slow_cold and slow_cold_bcs; startup; fault no_startup.
+   * - The model compresses the output stage alone, and its input 1 dB point reads 0.5 dB above a transistor transient at typ, so the stretch row reads met on the model where the transistors miss it.
+     - medium
+     - The model compresses each stage with laws held to each stage's measured 1 dB point, and a transistor compression bench of the whole amplifier runs inside the model bench. The model now lies within 0.3 dB of the transistors. The stretch row stays missed at the fast, cold corners, with three recorded attempts in the design notes.
+     - new row ip1db_agreement at typ, fast_cold and fast_cold_wcs; ip1db.
+   * - The non-flipped transformer needs 62 fF of winding-to-winding capacitance to hold its 60 GHz figures, and K and abs(delta) are judged from 1 to 120 GHz on that model.
+     - medium
+     - Shown rather than refitted: with that element halved and doubled in both non-flipped transformers, K stays at 1.64 to 1.79 at its worst corner and abs(delta) does not move. Doubling it costs 0.6 dB of S21 at slow_hot.
+     - scripts/ck_sensitivity.py on sp's decks at all seven corners (design notes, RF chain).
+   * - The 6 to 10 um strap from the Q1 emitters to e1 (2 to 3 pH by hand) is in no simulation.
+     - low
+     - The line model now carries the strap, from the lengths that the layout script prints (2.25 pH with three emitters). It raised K by 0.23 on the landed chain.
+     - sp at every corner through spice/emitter_line.spice.
+   * - The datasheet says that the gain holds over process, supply and temperature, while S21 spans 10.8 to 19.0 dB over the seven corners.
+     - low
+     - The datasheet now says that the calibration holds the replica's current and quotes the S21 spread from its run.
+     - make datasheet in CI.
+
+Review of the second changed plan
+---------------------------------
+
+The regulated DAC output, the re-tuned RF chain and the AC-coupled ports changed the architecture, so the changed plan was reviewed as the first one was, by a reviewer with only the requirement and the changed plan. It rebuilt the DAC, its reference and both amplifiers from the plan's text as schematic decks on the kit's models (no wire loads) and ran them at the seven corners. It found no fault in the output amplifier's loop (50 to 80 degrees of phase margin over the corners and six codes, 5.7 dB of gain margin at fast_cold), the headroom of the pass device's gate (0.41 to 0.80 V), start-up at 1 us and 200 us ramps (no zero-current or railed state), the reference loop (at least 88 degrees), the 30-cycle sequence or the power (about 10.6 mW). It did not check the RF chain, the comparator or the logic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 8 36 24
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - rst_n released 1 us after vdda passes 90 % is safe only for ramps under about 10 us. On a 200 us ramp the search runs at 0.977 V, where the DAC has lost 14 to 21 % of its current at the slow, cold corners, and the trim ends 10 to 27 % high once vdda settles.
+     - high
+     - The rule now asks for rst_n to be released at least 1 us after vdda has settled within 1 % of its final value (README and datasheet port tables), and cal_start restarts a calibration after a supply change.
+     - calsim, which releases rst_n 1 us after a 100 ns ramp. A calibration at a low supply is outside the rule and not simulated.
+   * - The dump amplifier's loop has about 30 degrees of phase margin at fast_cold, code 0, and a current step into dump rings back by 56 %.
+     - medium
+     - The sink became 80u/0.5u (it had also left the amplifier's pair in triode at 1.32 V, which stopped the model bench's operating points at the fast corners), and a 0.1 pF Miller capacitance across it gives 55 degrees or more (the review's decks with our sizes, code 0).
+     - bias_step at every corner; a loop-gain bench inside the DAC's own configuration is pending.
+   * - The reference's OTA has 4.4 dB of loop gain at slow_cold_bcs, where its input device runs in triode, so a supply droop of about 23 mV after calibration would use up the gap to the 5 % row.
+     - low
+     - Not fixed here. Nothing fails at 1.08 V, and the weakness is older than this change. It is written down for the DAC's layout work.
+     - startup and calsim at slow_cold_bcs.
+   * - rf_in has no DC path on chip once it is AC-coupled, so a chip netlist can leave it floating and pad charge lands on the MIM.
+     - low
+     - A 5 kohm rppd bleed from rf_in to vss, as at rf_out. It cost 0.04 dB of NF and 0.05 dB of S21 at slow_hot.
+     - sp at every corner.
+   * - The unit current is 1.8 % below six times MB's at slow_cold, because the output amplifier's pair runs in triode there.
+     - low
+     - None needed. The calibration trims it out, and dac_range measures the range on the transistors.
+     - dac_range.
+   * - The range figure leaves out MOS mismatch, which moves the unit current with a 3 % sigma through the amplifier's offset.
+     - low
+     - No range failure is shown when it is added to the area ratio (1.7 to 2.4 codes left at the top). The calibration's mismatch run draws MOS and HBT mismatch together.
+     - calsim cal_error over 20 samples at slow_cold.
