@@ -1,6 +1,9 @@
 """Split a gain stage's mismatch into the part that its current causes and the part of the device itself."""
 import math
+import pathlib
 import re
+import shutil
+import subprocess
 
 
 class SplitError(Exception):
@@ -170,3 +173,28 @@ def scale_element(text, subckt, names, factor):
     if missing:
         raise SplitError(f"no {', '.join(missing)} in {subckt}")
     return "\n".join(lines) + "\n"
+
+
+def spiceinit(run):
+    """The .spiceinit that signoff wrote for the run folder given, in spice/ of its run."""
+    for folder in [run, *run.parents]:
+        if (folder / "spice" / ".spiceinit").is_file():
+            return folder / "spice" / ".spiceinit"
+    raise SplitError(f"no spice/.spiceinit above {run}")
+
+
+def run_variant(folder, deck, cells, init, names=PRINTED):
+    """Run one edited copy of a run deck in its own folder and return the figures named."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.sp").write_text(deck)
+    (folder / "cells.spice").write_text(cells)
+    shutil.copy(init, folder / ".spiceinit")
+    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
+    (folder / "run.log").write_text(done.stdout + done.stderr)
+    if done.returncode:
+        raise SplitError(f"ngspice failed in {folder}")
+    try:
+        return parse_printed(done.stdout, names)
+    except SplitError as error:
+        raise SplitError(f"{folder}: {error}") from None

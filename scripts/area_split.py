@@ -5,26 +5,17 @@ import concurrent.futures
 import math
 import pathlib
 import re
-import shutil
-import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
-from area_figures import (FIGURES, STAGES, SplitError, one_pass, parse_printed, pin_code,  # noqa: E402
-                          read_subckts, shares, split_feed, stage_devices)
+from area_figures import (FIGURES, STAGES, SplitError, one_pass, pin_code, read_subckts,  # noqa: E402
+                          run_variant, shares, spiceinit, split_feed, stage_devices)
 
 # one sigma of the kit's area draw
 STEP = 0.1
 BOLTZMANN_OVER_Q = 8.617333e-5
 TOLERANCE = 0.003
-
-
-def spiceinit(run):
-    for folder in [run, *run.parents]:
-        if (folder / "spice" / ".spiceinit").is_file():
-            return folder / "spice" / ".spiceinit"
-    raise SplitError(f"no spice/.spiceinit above {run}")
 
 
 class Corner:
@@ -44,20 +35,10 @@ class Corner:
         collector, cold_end = STAGES[stage]
         code = self.code
         folder = self.out / case / f"{stage}_area{area:.3f}_shift{1e3 * shift:+.4f}mV"
-        folder.mkdir(parents=True, exist_ok=True)
         alters = [f"alter @{name}[area] = {area}" for name in stage_devices(self.subckts, collector)]
         deck = one_pass(self.deck, alters)
-        (folder / "run.sp").write_text(deck if code is None else pin_code(deck, code))
-        (folder / "cells.spice").write_text(split_feed(self.cells, cold_end, shift))
-        shutil.copy(self.init, folder / ".spiceinit")
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
-        (folder / "run.log").write_text(done.stdout + done.stderr)
-        if done.returncode:
-            raise SplitError(f"ngspice failed in {folder}")
-        try:
-            values = parse_printed(done.stdout)
-        except SplitError as error:
-            raise SplitError(f"{folder}: {error}") from None
+        values = run_variant(folder, deck if code is None else pin_code(deck, code),
+                             split_feed(self.cells, cold_end, shift), self.init)
         if code is not None and values["code"] != code:
             raise SplitError(f"{folder}: code {values['code']:.0f}, not the nominal {code}")
         return values

@@ -3,33 +3,20 @@
 import argparse
 import concurrent.futures
 import pathlib
-import shutil
-import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
-from area_figures import SplitError, parse_printed, scale_element  # noqa: E402
-
-sys.path.insert(0, str(ROOT / "scripts"))
-from area_split import spiceinit  # noqa: E402
+from area_figures import SplitError, run_variant, scale_element, spiceinit  # noqa: E402
 
 FIGURES = ["s21_db", "s11_max_db", "k_min", "delta_max", "nf_db", "k_frozen_min"]
 SCALES = [0.5, 1.0, 2.0]
 
 
 def simulate(run, scale, out):
-    folder = out / f"{run.name}_ck{scale:g}"
-    folder.mkdir(parents=True, exist_ok=True)
     deck = scale_element((run / "run.sp").read_text(), "xfmr_nonflipped", ["ck_1", "ck_2"], scale)
-    (folder / "run.sp").write_text(deck)
-    shutil.copy(run / "cells.spice", folder / "cells.spice")
-    shutil.copy(spiceinit(run), folder / ".spiceinit")
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / "run.log").write_text(done.stdout + done.stderr)
-    if done.returncode:
-        raise SplitError(f"ngspice failed in {folder}")
-    return parse_printed(done.stdout, FIGURES)
+    return run_variant(out / f"{run.name}_ck{scale:g}", deck, (run / "cells.spice").read_text(), spiceinit(run),
+                       FIGURES)
 
 
 def main():
