@@ -27,7 +27,7 @@ else
 CORNER_LIST := $(CORNER)
 endif
 
-.PHONY: all netlists rtl gds rules test typical corners mc calsim area_split logic layout picture model flow datasheet clean
+.PHONY: all netlists rtl gds rules test typical corners mc calsim area_split lead_sweep logic layout picture model flow datasheet clean
 
 all: netlists rtl gds
 
@@ -100,6 +100,13 @@ area_split: all
 	  $(SIGNOFF) sim $(CONFIG) sp --corner $$corner --samples 0 --out build/signoff/area_split_$$corner; \
 	  $(PYTHON) scripts/area_split.py build/signoff/area_split_$$corner/spec/sp/$$corner \
 	    --out build/area_split --jobs $(JOBS) || exit 1; done
+
+# sp with the vdda package lead swept from 0.3 to 2 nH at fast_cold_wcs (build/lead_sweep)
+# The benches take the lead value that gives the smallest K here, so the sweep is run again
+# after each change to the RF chain.
+lead_sweep: all
+	$(SIGNOFF) sim $(CONFIG) sp --corner fast_cold_wcs --samples 0 --out build/signoff/lead_sweep; \
+	$(PYTHON) scripts/lead_sweep.py build/signoff/lead_sweep/spec/sp/fast_cold_wcs --out build/lead_sweep --jobs $(JOBS)
 
 # model bench at every corner, then the long records on the model in build/model
 MODEL_CORNERS := typ slow_cold slow_hot fast_cold fast_hot_low fast_cold_wcs slow_cold_bcs

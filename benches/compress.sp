@@ -1,11 +1,14 @@
 Quolna input 1 dB compression at 60 GHz, whole amplifier at the calibrated bias
 
 .include ../spice/quolna.spice
+.include lib/package_lead.spice
 
 .param vdd=1.2
 .param drive=1m
 
-vdda vdda 0 {vdd}
+* the chip's vdda pad through the package, ground is the chip's plane
+vdda supply 0 {vdd}
+xlead supply vdda package_lead
 
 * code lines, set by the search below
 vc4 c4_src 0 dc 0

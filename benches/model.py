@@ -18,6 +18,7 @@ from model_figures import (ModelBenchError, Z0, amplifier_1db_point, cascade_out
 
 BENCHES = os.path.join(ROOT, "benches")
 TOP = os.path.join(ROOT, "spice/quolna.spice")
+LEAD = os.path.join(BENCHES, "lib/package_lead.spice")
 PASSIVES = [os.path.join(ROOT, "spice", name)
             for name in ("xfmr_nonflipped.spice", "xfmr_flipped.spice", "emitter_line.spice")]
 MODEL_SOURCES = [os.path.join(ROOT, "model/quolna_model.sv"), os.path.join(ROOT, "rtl/cal_sar.sv"),
@@ -57,6 +58,9 @@ def place(instances, name, **nodes):
     if name not in instances:
         raise ModelBenchError(f"{TOP} has no instance {name}")
     pins, rest = instances[name]
+    unknown = sorted(set(nodes) - set(pins))
+    if unknown:
+        raise ModelBenchError(f"{name} in {TOP} has no node {', '.join(unknown)}")
     return " ".join([name, *[nodes.get(pin, pin) for pin in pins], *rest])
 
 
@@ -195,8 +199,8 @@ def main():
                                           place(instances, "xblock_in", rf_in="t1_in"),
                                           place(instances, "xtrim_in", rf_in="t1_in", vss="0"),
                                           place(instances, "xbleed_in", rf_in="t1_in", vss="0")]),
-        "@INTERSTAGE@": place(instances, "xt2", c1="t2_in", vdda="0", b2="t2_out", vb2="0", vss="0"),
-        "@OUTPUT_TRANSFORMER@": "\n".join([place(instances, "xt3", c2="t3_in", vdda="0", vss="0"),
+        "@INTERSTAGE@": place(instances, "xt2", c1="t2_in", vdd_t2="0", b2="t2_out", vb2="0", vss="0"),
+        "@OUTPUT_TRANSFORMER@": "\n".join([place(instances, "xt3", c2="t3_in", vdd_t3="0", vss="0"),
                                            place(instances, "xblock_out", rf_out="t3_out"),
                                            place(instances, "xtrim_out", rf_out="t3_out", vss="0"),
                                            place(instances, "xbleed_out", rf_out="t3_out", vss="0")]),
@@ -254,7 +258,7 @@ def main():
             "@CORE@": "\n".join([
                 place(instances, "xcore", b1="vb1", c1="vdda", iref="cs", vss="0"),
                 *bias_blocks,
-                place(instances, "xt3", vss="0"),
+                place(instances, "xt3", vdd_t3="vdda", vss="0"),
                 place(instances, "xblock_out"),
                 place(instances, "xtrim_out", vss="0"),
                 place(instances, "xbleed_out", vss="0"),
@@ -368,6 +372,7 @@ def main():
     top = [line for line in open(TOP).read().splitlines() if not line.lower().startswith(".include")]
     deck = write_deck("sp.sp", "sp_transistors.sp", {
         ".include ../spice/quolna.spice": "\n".join(top),
+        ".include lib/package_lead.spice": f'.include "{LEAD}"',
         "let iref_target = 2m": f"let iref_target = {REFERENCE:g}",
     })
     printed = parse_figures(ngspice(deck, "sp_transistors"), ["code", "replica_ma", "s21_db", "nf_db"])
@@ -377,6 +382,7 @@ def main():
     # compression of the whole amplifier on transistors, by its own deck likewise
     deck = write_deck("compress.sp", "compress_transistors.sp", {
         ".include ../spice/quolna.spice": "\n".join(top),
+        ".include lib/package_lead.spice": f'.include "{LEAD}"',
         "let iref_target = 2m": f"let iref_target = {REFERENCE:g}",
     })
     compressed = ngspice(deck, "compress_transistors")

@@ -1,10 +1,13 @@
 Quolna S-parameters and noise figure at the calibrated bias
 
 .include ../spice/quolna.spice
+.include lib/package_lead.spice
 
 .param vdd=1.2
 
-vdda vdda 0 {vdd}
+* the chip's vdda pad through the package, ground is the chip's plane
+vdda supply 0 {vdd}
+xlead supply vdda package_lead
 
 * code lines, set by the search below
 vc4 c4_src 0 dc 0

@@ -175,6 +175,28 @@ def scale_element(text, subckt, names, factor):
     return "\n".join(lines) + "\n"
 
 
+def set_parameter(text, subckt, name, value):
+    """The deck with the default of one parameter on the .subckt line of subckt set to value."""
+    lines = text.splitlines()
+    headers = [index for index, line in enumerate(lines) if line.lower().split()[:2] == [".subckt", subckt]]
+    if len(headers) != 1:
+        raise SplitError(f"expected one subcircuit {subckt}, found {len(headers)}")
+    words = lines[headers[0]].split()
+    found = [index for index, word in enumerate(words) if word.lower().startswith(f"{name.lower()}=")]
+    if len(found) != 1:
+        raise SplitError(f"no single parameter {name} on the .subckt line of {subckt}")
+    words[found[0]] = f"{name}={value:.6g}"
+    lines[headers[0]] = " ".join(words)
+    return "\n".join(lines) + "\n"
+
+
+def smallest(results, figure):
+    """The key of the result whose figure is smallest, the first of equals."""
+    if not results:
+        raise SplitError("no results to pick from")
+    return min(results, key=lambda key: results[key][figure])
+
+
 def spiceinit(run):
     """The .spiceinit that signoff wrote for the run folder given, in spice/ of its run."""
     for folder in [run, *run.parents]:

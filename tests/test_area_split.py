@@ -6,7 +6,7 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
 from area_figures import (SplitError, one_pass, parse_printed, pin_code, read_subckts, scale_element,  # noqa: E402
-                          shares, split_feed, stage_devices)
+                          set_parameter, shares, smallest, split_feed, stage_devices)
 
 CASES = ROOT / "tests" / "cases"
 
@@ -145,3 +145,29 @@ def test_named_figures():
     assert values == {"s11_max_db": -15.8, "delta_max": 0.91}
     with pytest.raises(SplitError):
         parse_printed(text("as_run.log"), ["k_frozen_min"])
+
+
+# lead sweep
+def test_set_parameter():
+    deck = (".subckt package_lead outside inside params: l=0.5n r=0.2\nllead outside joint {l}\n.ends package_lead\n"
+            "xlead supply vdda package_lead\n")
+    out = set_parameter(deck, "package_lead", "l", 1.25e-9)
+    assert out.splitlines()[0] == ".subckt package_lead outside inside params: l=1.25e-09 r=0.2"
+    assert "xlead supply vdda package_lead" in out
+    assert "r=0.3" in set_parameter(deck, "package_lead", "r", 0.3)
+    with pytest.raises(SplitError):
+        set_parameter(deck, "package_lead", "c", 1e-12)
+    with pytest.raises(SplitError):
+        set_parameter(deck, "lead", "l", 1e-9)
+    with pytest.raises(SplitError):
+        set_parameter(deck + deck, "package_lead", "l", 1e-9)
+
+
+def test_smallest_either_order():
+    results = {0.3e-9: {"k_min": 1.4}, 1e-9: {"k_min": 0.93}, 2e-9: {"k_min": 1.1}}
+    assert smallest(results, "k_min") == 1e-9
+    assert smallest(dict(reversed(list(results.items()))), "k_min") == 1e-9
+    with pytest.raises(SplitError):
+        smallest({}, "k_min")
+    with pytest.raises(KeyError):
+        smallest(results, "s21_db")
