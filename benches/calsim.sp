@@ -3,11 +3,14 @@ Quolna calibration, power and 60 GHz gain, whole circuit with cal_sar in d_cosim
 .include ../spice/quolna.spice
 .include lib/cal_logic.spice
 .include lib/iref_mirror.spice
+.include lib/package_lead.spice
 
 .param vdd=1.2
 
 * supplies, 90% at 90 ns
-vdda vdda 0 pwl(0 0 100n {vdd})
+* vdda reaches the chip through the package, ground is the chip's plane
+vdda supply 0 pwl(0 0 100n {vdd})
+xlead supply vdda package_lead
 vddd vddd 0 pwl(0 0 100n {vdd})
 
 * 50 MHz clock and reset through 50 ohm, 50 ps edges
@@ -54,10 +57,10 @@ rload rf_out 0 50
 
 .control
 set num_threads=1
-save v(clk) v(rst_n) v(cal_done) v(range_end) v(rf_src) v(rf_out) v(code4) v(code3) v(code2) v(code1) v(code0) v(half) v(vdda) v(iref) i(vdda) i(viref) i(vhold)
+save v(clk) v(rst_n) v(cal_done) v(range_end) v(rf_src) v(rf_out) v(code4) v(code3) v(code2) v(code1) v(code0) v(half) v(supply) v(vdda) v(iref) i(vdda) i(viref) i(vhold)
 run
 
-let vs = v(vdda)[length(v(vdda)) - 1]
+let vs = v(supply)[length(v(supply)) - 1]
 let vmid = vs / 2
 
 * reset release to cal_done, counted in clock edges
