@@ -27,9 +27,14 @@ else
 CORNER_LIST := $(CORNER)
 endif
 
-.PHONY: all netlists rtl gds rules test typical corners mc calsim area_split logic layout picture model flow datasheet clean
+.PHONY: all setup netlists rtl gds rules test typical corners mc calsim area_split logic layout picture model \
+	model_defaults flow datasheet clean
 
 all: netlists rtl gds
+
+# apt and pip packages, the same script as CI's
+setup:
+	bash scripts/setup.sh
 
 netlists: $(NETLISTS)
 
@@ -72,14 +77,14 @@ test: all
 	$(PYTHON) -m pytest -q tests
 	bash tests/rtl/run.sh
 
-# one corner, every bench
-# mismatch samples are left to make mc
+# every bench at the corner, each in build/signoff/BENCH_CORNER
+# A missed row does not stop the benches after it; the status at the end is 1 if any row
+# missed. Mismatch samples are left to make mc.
 typical: all
-	for bench in $(BENCHES); do $(SIGNOFF) sim $(CONFIG) $$bench --corner typ --samples 0 || exit 1; done
+	bash scripts/sim_benches.sh $(CONFIG) typ $(JOBS) $(BENCHES)
 
 corners: all
-	for corner in $(CORNER_LIST); do for bench in $(CORNER_BENCHES); do \
-	  $(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner --samples 0 || exit 1; done; done
+	bash scripts/sim_benches.sh $(CONFIG) "$(CORNER_LIST)" $(JOBS) $(CORNER_BENCHES)
 
 # mismatch at slow_cold unless CORNER is given, as the cal_error row is
 MC_CORNER := $(if $(filter command line environment,$(origin CORNER)),$(CORNER_LIST),slow_cold)
@@ -101,14 +106,28 @@ area_split: all
 	  $(PYTHON) scripts/area_split.py build/signoff/area_split_$$corner/spec/sp/$$corner \
 	    --out build/area_split --jobs $(JOBS) || exit 1; done
 
-# model bench at every corner, then the long records on the model in build/model
+# model bench at every corner, the model's defaults from its typ run, then the long records
+# on the model in build/model
 MODEL_CORNERS := typ slow_cold slow_hot fast_cold fast_hot_low fast_cold_wcs slow_cold_bcs
+MODEL_RUN ?= build/signoff/model_typ
 
+# Stale defaults miss the model_defaults row of the first typ run, so the defaults are
+# written whatever its status, and typ runs once more to judge them if it missed. A missed
+# row at another corner does not stop the others or the records; the status at the end is 1.
 model: all
-	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER) --samples 0 --out build/signoff/model_$(CORNER)
-	for corner in $(filter-out $(CORNER),$(MODEL_CORNERS)); do \
-	  $(SIGNOFF) sim $(CONFIG) model --corner $$corner --samples 0 --out build/signoff/model_$$corner || exit 1; done
-	$(PYTHON) scripts/model_records.py --corner $(CORNER) --corners $(MODEL_CORNERS) --out build/model
+	status=0; stale=0; \
+	$(SIGNOFF) sim $(CONFIG) model --corner typ --samples 0 --out build/signoff/model_typ || stale=1; \
+	$(PYTHON) scripts/model_defaults.py build/signoff/model_typ || exit 1; \
+	if [ $$stale -eq 1 ]; then \
+	  $(SIGNOFF) sim $(CONFIG) model --corner typ --samples 0 --out build/signoff/model_typ || status=1; fi; \
+	bash scripts/sim_benches.sh $(CONFIG) "$(filter-out typ,$(MODEL_CORNERS))" $(JOBS) model || status=1; \
+	$(PYTHON) scripts/model_records.py --corner $(CORNER) --corners $(MODEL_CORNERS) --out build/model || exit 1; \
+	exit $$status
+
+# defaults alone, from a typ run of the model bench that is already there (make typical
+# leaves one in build/signoff/model_typ)
+model_defaults:
+	$(PYTHON) scripts/model_defaults.py $(MODEL_RUN)
 
 # logic bench around the model and the reset test, in Icarus
 logic:

@@ -24,6 +24,8 @@ MODEL_SOURCES = [os.path.join(ROOT, "model/quolna_model.sv"), os.path.join(ROOT,
                  os.path.join(BENCHES, "model_tb.sv")]
 
 REFERENCE = 2.0e-3
+# the module's own defaults are written from this corner's run (scripts/model_defaults.py)
+DEFAULTS_CORNER = "typ"
 FREQUENCY = 60e9
 EMITTERS = {"replica": 2, "stage1": 3, "stage2": 2}
 CODE_SPAN = 5
@@ -374,6 +376,17 @@ def main():
     transistor = {f"transistor_{name}": value for name, value in printed.items()}
     error = abs(figures["model_s21_db"] - transistor["transistor_s21_db"])
 
+    # the model with its own defaults, no override, against the same transistors
+    defaults_db = None
+    if corner == DEFAULTS_CORNER:
+        run(["iverilog", "-g2012", "-Wall", "-DMODEL_DEFAULTS", "-s", "model_tb", "-o", "model_defaults_tb.vvp",
+             *MODEL_SOURCES], "model_defaults_compile")
+        own = parse_figures(run(["vvp", "-n", "model_defaults_tb.vvp", f"+reference={REFERENCE:.9e}",
+                                 "+sweep=model_sweep.txt"], "model_defaults_run"), ["model_cal_done", "model_s21_db"])
+        if own["model_cal_done"] != 1:
+            raise ModelBenchError("the model with its defaults never finished its calibration")
+        defaults_db = own["model_s21_db"]
+
     # compression of the whole amplifier on transistors, by its own deck likewise
     deck = write_deck("compress.sp", "compress_transistors.sp", {
         ".include ../spice/quolna.spice": "\n".join(top),
@@ -410,6 +423,9 @@ def main():
     print(f"s21_db = {figures['model_s21_db']:.4f}")
     print(f"transistor_s21_db = {transistor['transistor_s21_db']:.4f}")
     print(f"s21_error_db = {error:.4f}")
+    if defaults_db is not None:
+        print(f"defaults_s21_db = {defaults_db:.4f}")
+        print(f"defaults_error_db = {abs(defaults_db - transistor['transistor_s21_db']):.4f}")
     print(f"ip1db_dbm = {ip1db:.3f}")
     print(f"stage1_ip1db_dbm = {stage1_alone:.3f}")
     print(f"stage2_ip1db_dbm = {stage2_alone:.3f}")

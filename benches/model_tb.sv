@@ -21,9 +21,14 @@ module model_tb;
     logic       range_end;
     real        replica_current;
 
+    // MODEL_DEFAULTS leaves every parameter at the module's default, as a chip bench would
+`ifdef MODEL_DEFAULTS
+    quolna_model dut (
+`else
     quolna_model #(
 `include "model_params.svh"
     ) dut (
+`endif
         .clk            (clk),
         .rst_n          (rst_n),
         .cal_start      (1'b0),

@@ -17,7 +17,12 @@ FIGURES = ["model_cal_done", "model_code", "model_half", "model_range_end", "mod
            "model_s21_db", "model_nf_db"]
 
 # a DAC of 1 mA and 62.5 uA steps, the replica equal to it, stage 1 at twice the replica
+# Every parameter that the expected figures use is set here, since the module's defaults
+# follow the design's typ run.
 BIAS = {
+    "REPLICA_EMITTERS": 2,
+    "STAGE1_EMITTERS": 4,
+    "STAGE2_EMITTERS": 2,
     "DAC_BASE_CURRENT": 1e-3,
     **{f"DAC_BIT{bit}_CURRENT": 62.5e-6 * 2 ** bit for bit in range(5)},
     "DAC_HALF_CURRENT": 31.25e-6,
@@ -57,7 +62,8 @@ def run_model(tmp_path, blocks, reference, sweep=(1e-4, 1e-3), **overrides):
                 parameters[f"{label}_Y{row + 1}{column + 1}_RE"] = matrix[row, column].real
                 parameters[f"{label}_Y{row + 1}{column + 1}_IM"] = matrix[row, column].imag
     (tmp_path / "model_params.svh").write_text(
-        ",\n".join(f"    .{name}({value:.15e})" for name, value in parameters.items()) + "\n")
+        ",\n".join(f"    .{name}({value:d})" if isinstance(value, int) else f"    .{name}({value:.15e})"
+                   for name, value in parameters.items()) + "\n")
     (tmp_path / "sweep.txt").write_text("".join(f"{amplitude:.15e}\n" for amplitude in sweep))
     subprocess.run(["iverilog", "-g2012", "-I", str(tmp_path), "-s", "model_tb", "-o", str(tmp_path / "tb.vvp"),
                     *map(str, SOURCES)], check=True)
