@@ -3,7 +3,7 @@ Quolna real-number model
 
 quolna_model (model/quolna_model.sv) stands in for the whole LNA in chip-level simulation of the receive path. It runs the chip's own rtl/cal_sar.sv against a behavioural bias DAC, replica and comparator, so the calibration state (code, half, cal_done, range_end) follows the RTL cycle by cycle. The calibrated replica current then sets the current of each gain stage, and the stages' admittances at 60 GHz are chained with the three transformers into the S21 of the amplifier. Each stage compresses by a law of its own, fitted to a transient of that stage between its real source and load. The RF ports carry the amplitude and phase of a 60 GHz carrier as reals, so the mixer model that follows can take rf_out directly, and the noise figure comes out as a real in dB.
 
-The model holds only equations. Its parameters come from block simulations of the extracted core, the bias DAC and the comparator at the corner, which benches/model.py runs and writes into a generated parameter file. The defaults in the module are the typ figures of that bench, rounded, so a chip bench that does not care about the corner can instantiate it as it is.
+The model holds only equations. Its parameters come from block simulations of the extracted core, the bias DAC and the comparator at the corner, which benches/model.py runs and writes into a generated parameter file. The module's defaults are the parameters of that bench's typ run, which scripts/model_defaults.py writes into a generated section of model/quolna_model.sv, so a chip bench that does not care about the corner can instantiate it as it is. At typ the bench also runs the model with its defaults alone and holds their S21 to the transistors (our own row model_defaults, at most 0.5 dB), so defaults left behind by a change of the chain fail the sign-off.
 
 Operation
 ---------
@@ -115,7 +115,7 @@ Each compression law is held to the measured 1 dB point of its stage, interpolat
 
 Before it fits a law, the bench holds the small-signal gain of each transient deck to the same gain computed from the admittances (stage 1 from the source's open-circuit voltage to c1, stage 2 from its drive to rf_out) and fails beyond 0.2 dB, so a source or load element that is not what the chain sees cannot slip into the law.
 
-REPLICA_EMITTERS, STAGE1_EMITTERS and STAGE2_EMITTERS (2, 4 and 2) are the emitter counts of lna_core. The model never takes the amplifier's S21 as a parameter. That figure comes only from the chain of the blocks.
+REPLICA_EMITTERS, STAGE1_EMITTERS and STAGE2_EMITTERS (2, 3 and 2) are the emitter counts of lna_core, which benches/model.py passes like every other parameter. The model never takes the amplifier's S21 as a parameter. That figure comes only from the chain of the blocks.
 
 Running it
 ----------
@@ -124,13 +124,13 @@ At one corner, as CI runs it::
 
     signoff sim signoff/quolna.toml model --corner slow_hot --samples 0 --out build/signoff/model_slow_hot
 
-The bench prints s21_db, nf_db and ip1db_dbm of the model, transistor_s21_db and transistor_nf_db of the extracted amplifier, from the sp deck itself run inside the bench with the top level in place of its include, s21_error_db, both codes and a few parameters. It runs the compression testbench benches/compress.sp in the same way and prints its input 1 dB point as transistor_ip1db_dbm, and ip1db_error_db, the magnitude of the difference to the model's. It also prints stage1_ip1db_dbm and stage2_ip1db_dbm, the input 1 dB point that each stage's law would give with the other stage linear, and stage1_compression_db, the part of the 1 dB that stage 1 takes at the model's 1 dB point. It writes model_points.csv (both S21 values and the model's compression curve) for the datasheet. Before printing, it checks that the model settled on the code that its own search of the bias fit predicts, that its S21 matches the same cascade done in Python within 0.01 dB and its input 1 dB point within 0.01 dB, that the compression testbench settled on the same code as sp, and that the testbench's small-signal gain lies within 0.2 dB of sp's S21.
+The bench prints s21_db, nf_db and ip1db_dbm of the model, transistor_s21_db and transistor_nf_db of the extracted amplifier, from the sp deck itself run inside the bench with the top level in place of its include, s21_error_db, both codes and a few parameters. It runs the compression testbench benches/compress.sp in the same way and prints its input 1 dB point as transistor_ip1db_dbm, and ip1db_error_db, the magnitude of the difference to the model's. It also prints stage1_ip1db_dbm and stage2_ip1db_dbm, the input 1 dB point that each stage's law would give with the other stage linear, and stage1_compression_db, the part of the 1 dB that stage 1 takes at the model's 1 dB point. At typ alone it also compiles the model with no override at all (MODEL_DEFAULTS in benches/model_tb.sv) and prints defaults_s21_db and defaults_error_db, its difference from transistor_s21_db. It writes model_points.csv (both S21 values and the model's compression curve) for the datasheet. Before printing, it checks that the model settled on the code that its own search of the bias fit predicts, that its S21 matches the same cascade done in Python within 0.01 dB and its input 1 dB point within 0.01 dB, that the compression testbench settled on the same code as sp, and that the testbench's small-signal gain lies within 0.2 dB of sp's S21.
 
-The bench takes about 46 s a corner on one core (about 20 s of it in compress.sp), extraction left out.
+At typ the bench took 106 s on one core with no mismatch samples (``signoff sim`` on commit cf01914).
 
-``make model`` runs the bench at CORNER (typ by default) and at the six other corners, then scripts/model_records.py writes to build/model: the compression curve at CORNER in 0.1 dB steps from -50 to 0 dBm, and the calibration at every corner over bench references from 1.0 to 3.6 mA (code, range_end, replica error, S21 and NF).
+``make model`` runs the bench at typ, writes the defaults from that run, runs typ again if the first run missed a row (as stale defaults do), and runs the six other corners. scripts/model_records.py then writes to build/model: the compression curve at CORNER in 0.1 dB steps from -50 to 0 dBm, and the calibration at every corner over bench references from 1.0 to 3.6 mA (code, range_end, replica error, S21 and NF).
 
-To use the model in a chip bench, compile it with cal_sar and pass the corner's parameters as overrides::
+To use the model in a chip bench at typ, compile it with cal_sar and instantiate it without overrides. At another corner, pass that corner's parameters as overrides::
 
     quolna_model #(
     `include "model_params.svh"

@@ -27,6 +27,23 @@ PNG_LIMIT = 100_000
 # a curve must agree with the figure that its own run printed
 AGREE_DB = 0.01
 
+# What S21 asks of the reference, from scripts/iref_sensitivity.py on sp's run decks (first pass,
+# extracted core) of signoff sim at slow_hot and slow_cold; rerun it when the RF chain changes.
+IREF_RUN = ("scripts/iref_sensitivity.py on the sp run decks of ``signoff sim`` at slow_hot and slow_cold, "
+            "commit ccb3e21")
+IREF_S21_PER_PERCENT_DB = 0.030
+IREF_S21_FLOOR_MA = 1.27
+IREF_BAND_FLOOR_MA = 1.96
+# reference, code and S21 at 60 GHz at 0 C (slow_cold) and 85 C (slow_hot), for three shapes
+IREF_SHAPES = [
+    ("constant, as in every bench", (2.00, 16, 14.06), (2.00, 17, 11.48)),
+    ("PTAT, 2.0 mA at 27 C", (1.82, 13, 13.84), (2.39, 23, 11.86)),
+    ("CTAT, -0.33 % per K from 2.0 mA at 27 C", (2.18, 19, 14.26), (1.61, 10, 10.82)),
+]
+COMPLIANCE_CORNERS = ["typ", "slow_cold", "fast_cold"]
+# from just before the reset release (1.095 us in calsim) to the end of the run
+SEARCH_START = 1.05e-6
+
 RF_ROWS = ["s21", "s21_band", "s21_ripple", "nf", "s11", "rollett_k", "delta", "s21_frozen", "rollett_k_frozen"]
 CIRCUIT_ROWS = ["function", "power", "cal_cycles", "startup", "bias_stability"]
 CALIBRATION_ROWS = ["dac_range_low", "dac_range_high", "dac_half_lsb", "dac_compliance", "cal_range_end"]
@@ -68,7 +85,7 @@ PORTS = [
     ("vdda", "supply", "gain stages, bias DAC and comparator"),
     ("vddd", "supply", "calibration logic, at the voltage of vdda"),
     ("vss", "ground", "common ground"),
-    ("iref", "input", "reference current into the replica collector, 2.0 mA, at most 10 pF on the pin"),
+    ("iref", "input", "reference current into the replica collector, 2.0 mA, at most 10 pF on the pin (see Reference current)"),
     ("clk", "input", "calibration clock, 50 MHz"),
     ("rst_n", "input", "active-low reset, released at least 1 us after vdda has settled within 1 % of its final value"),
     ("cal_done", "output", "high once the calibration code is final"),
@@ -131,8 +148,11 @@ class Run:
 
 
 def number(value):
+    """Three significant figures, but no finer than 0.001, so a figure at the simulator's noise reads 0."""
     if value is None:
         return ""
+    if abs(value) < 5e-4:
+        return "0"
     if float(value).is_integer() or abs(value) >= 100:
         return f"{value:.0f}"
     return f"{value:#.3g}".rstrip(".")
@@ -268,6 +288,20 @@ def calibration_plot(run, out):
     save(figure, out / "datasheet_calibration.png")
 
 
+def pin_swing(run):
+    """Lowest and highest cs (the iref pin) from the reset release on, and the decision voltage, by corner."""
+    swing = {}
+    for corner in COMPLIANCE_CORNERS:
+        folder = run.run_folder("calsim", corner)
+        trace = read_curves(folder / "cal_trace.txt", ["time", "cs_v"])
+        search = trace["time"] >= SEARCH_START
+        if search.sum() < 2:
+            raise DatasheetError(f"{folder}/cal_trace.txt does not reach the search")
+        vdd = run.config["corner"][run.corners.index(corner)]["vdd"]
+        swing[corner] = (trace["cs_v"][search].min(), trace["cs_v"][search].max(), 0.65 * vdd)
+    return swing
+
+
 def model_points(run):
     points = {corner: read_model_points(run.run_folder("model", corner) / "model_points.csv")
               for corner in run.corners}
@@ -372,6 +406,22 @@ def write(run, core, points, out):
 
     s21_least, _, s21_greatest = spread(run.corner_figures("s21"))
 
+    vdd_typ = corners[run.corners.index("typ")]["vdd"]
+    power_typ = run.corner_figures("power")["typ"]
+    swing = pin_swing(run)
+    constant, ptat, ctat = IREF_SHAPES
+    ptat_rise = 100 * (ptat[2][0] / constant[2][0] - 1)
+    ptat_codes = ptat[2][1] - constant[2][1]
+    spare = run.corner_figures("dac_range_high")["slow_hot"]
+    if spare < ptat_codes:
+        ptat_range = (f"dac_range leaves {number(spare)} codes above the needed one at slow_hot (worst of nominal "
+                      "and the 3-sigma points of the Qb to Qr ratio), so we estimate that such a part can end "
+                      "its search at code 31 with range_end high.")
+    else:
+        ptat_range = f"dac_range leaves {number(spare)} codes above the needed one at slow_hot, which covers it."
+    ctat_band = (" and puts the smallest S21 in the band below 10 dB there" if ctat[2][0] < IREF_BAND_FLOOR_MA
+                 else "")
+
     area = core.identity["figures"].get("lna_core.area_um2")
     if area is None:
         raise DatasheetError(f"{core.folder}/report.json has no lna_core.area_um2")
@@ -399,7 +449,7 @@ names the drawn core's run, {core.describe()}. This page is written by
 scripts/datasheet.py from those runs' folders. Each table names the bench that made its
 figures, and the benches simulate these netlists:
 
-{sources(run, ["sp", "calsim", "startup", "bias_step", "dac_range"])}
+{sources(run, ["sp", "calsim", "startup", "bias_step", "dac_range", "dac_compliance"])}
 - model: the real-number SystemVerilog model, compared with transistors from the netlists of sp
 
 Extracted layout means the drawn core as Magic extracts it, capacitance only. The transformers,
@@ -482,6 +532,52 @@ from {min(codes.values()):.0f} at {min(codes, key=codes.get)} to {max(codes.valu
 The trace is bench calsim at typ, on the {run.source('calsim')}, one point a nanosecond. The replica current is the reference
 current less the meter's and the iref pin capacitor's, so it shows the replica itself only
 where cs settles, at the end of each trial and under the meter after cal_done.
+
+Reference current
+-----------------
+
+The reference on iref sets the replica's current, and the calibration makes both stages follow
+it, so the gain follows the reference. Every bench drives iref with a constant 2.0 mA at every
+temperature from a kit PMOS mirror on a bench supply at vdd.
+
+{table(["parameter", "value", "source"], [
+    ["current into iref", "2.0 mA", "every bench"],
+    ["power of that current", f"{2.0 * vdd_typ:.2f} mW at {vdd_typ:g} V ({2.0 * min(vdd):.2f} to {2.0 * max(vdd):.2f} mW)",
+     "2.0 mA times the supply of the reference"],
+    ["analog supply power, which leaves it out", f"{number(power_typ)} mW at typ", "calsim, vdda alone"],
+    ["S21 at 60 GHz against the reference, slow_hot", f"{IREF_S21_PER_PERCENT_DB:.3f} dB per %", "study below"],
+    ["lowest reference for 10 dB of S21 at 60 GHz, slow_hot",
+     f"{IREF_S21_FLOOR_MA:.2f} mA ({100 * (1 - IREF_S21_FLOOR_MA / 2.0):.0f} % low)", "study below"],
+    ["lowest reference for 10 dB of the smallest S21 in the band, slow_hot",
+     f"{IREF_BAND_FLOOR_MA:.2f} mA ({100 * (1 - IREF_BAND_FLOOR_MA / 2.0):.0f} % low)", "study below"],
+    *[[f"iref pin voltage from the reset release on, {corner}",
+       f"{low:.3f} to {high:.3f} V (decision at {decision:.3f} V)", "calsim"]
+      for corner, (low, high, decision) in swing.items()],
+])}
+
+The reference's own current is drawn from whatever supplies it, so it comes on top of the
+analog supply power row. The reference must deliver its full current with the pin at the
+decision voltage (0.65 vdd), where the comparator decides and the final reading is taken.
+During the search the pin swings well away from it: it falls while a trial code gives the
+replica more than the reference and rises while it gives less, up to where the source itself
+runs out of headroom, as the bench mirror does a little below vdd. A reference must stand both
+ends and come back to its value within a trial.
+
+The study ({IREF_RUN}) repeats sp's search with the reference moved and reads S21 at the code
+it finds. S21 at 60 GHz moves by {IREF_S21_PER_PERCENT_DB:.3f} dB per % of reference at slow_hot
+(5 % low and high), where it is lowest, and reaches the specification's 10 dB only at
+{IREF_S21_FLOOR_MA:.2f} mA. The smallest S21 in the band has almost no margin there, so
+our own row for it holds only down to about {IREF_BAND_FLOOR_MA:.2f} mA. The benches assume a
+reference that is constant over temperature. With the same search, a PTAT or CTAT reference
+would give these codes and S21 at 60 GHz (the shapes are assumed, the figures are simulated):
+
+{table(["reference", "0 C (mA)", "code", "S21 slow_cold (dB)", "85 C (mA)", "code", "S21 slow_hot (dB)"],
+       [[name, f"{cold[0]:.2f}", str(cold[1]), f"{cold[2]:.2f}", f"{hot[0]:.2f}", str(hot[1]), f"{hot[2]:.2f}"]
+        for name, cold, hot in IREF_SHAPES])}
+
+A PTAT reference adds gain where it is lowest, with about {ptat_rise:.0f} % more stage current at
+85 C, and moves the slow_hot code {ptat_codes} codes up. {ptat_range} A CTAT reference takes
+gain away at slow_hot{ctat_band}.
 
 Model
 -----

@@ -18,6 +18,7 @@ for corner in $corners; do
     mkdir -p build/signoff
     log=build/signoff/${bench}_${corner}.log
     echo "== $bench at $corner, in $out"
+    start=$(date +%s)
     "$signoff" sim "$config" "$bench" --corner "$corner" --samples 0 -j "$jobs" --out "$out" 2>&1 | tee "$log"
     code=${PIPESTATUS[0]}
 
@@ -25,7 +26,7 @@ for corner in $corners; do
     met=$(grep -c '^row [^,]*, met' "$log")
     missed=$(sed -n 's/^row \([^,]*\), missed.*/\1/p' "$log" | tr '\n' ' ')
     unmeasured=$(sed -n 's/^row \([^,]*\), not measured.*/\1/p' "$log" | tr '\n' ' ')
-    line="$bench $corner: exit $code, $met rows met"
+    line="$bench $corner: exit $code in $(( $(date +%s) - start )) s, $met rows met"
     [ -n "$missed" ] && line="$line, missed: ${missed% }"
     [ -n "$unmeasured" ] && line="$line, not measured: ${unmeasured% }"
     if [ "$code" -ne 0 ] && [ -z "$missed$unmeasured" ]; then

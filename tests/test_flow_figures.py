@@ -74,7 +74,16 @@ def test_route_log_and_drc_report_disagree():
         route_violations(read("flow_route_clean.log"), read("flow_drc_three.rpt"))
 
 
-def make_work(folder, hold="flow_hold.rpt"):
+# each corner its own reports, so a slow and fast swap shows in the figures
+REPORTS = {
+    "slow_setup.rpt": "flow_setup_worst_last.rpt",
+    "slow_hold.rpt": "flow_hold.rpt",
+    "fast_setup.rpt": "flow_setup_latch.rpt",
+    "fast_hold.rpt": "flow_hold_fast.rpt",
+}
+
+
+def make_work(folder, **replaced):
     logs = folder / "logs/ihp-sg13g2/cal_sar/base"
     reports = folder / "reports/ihp-sg13g2/cal_sar/base"
     sta = folder / "sta"
@@ -82,9 +91,12 @@ def make_work(folder, hold="flow_hold.rpt"):
         path.mkdir(parents=True)
     shutil.copy(CASES / "flow_route_clean.log", logs / "5_2_route.log")
     shutil.copy(CASES / "flow_drc_clean.rpt", reports / "5_route_drc.rpt")
-    for corner in ("slow", "fast"):
-        shutil.copy(CASES / "flow_setup_worst_last.rpt", sta / f"{corner}_setup.rpt")
-        shutil.copy(CASES / hold, sta / f"{corner}_hold.rpt")
+    for name, case in REPORTS.items():
+        shutil.copy(CASES / replaced.get(name.replace(".rpt", ""), case), sta / name)
+
+
+def test_fast_hold_case():
+    assert worst_slack(read("flow_hold_fast.rpt"), "min") == pytest.approx(0.087, abs=1e-9)
 
 
 def test_figures_of_a_work_folder(tmp_path, capsys):
@@ -95,8 +107,8 @@ def test_figures_of_a_work_folder(tmp_path, capsys):
         "route_violations = 0",
         "slow_setup_slack_ns = 3.114",
         "slow_hold_slack_ns = 0.196",
-        "fast_setup_slack_ns = 3.114",
-        "fast_hold_slack_ns = 0.196",
+        "fast_setup_slack_ns = 9.123",
+        "fast_hold_slack_ns = 0.087",
     ]
 
 
@@ -108,7 +120,7 @@ def test_missing_report_fails(tmp_path, capsys):
 
 
 def test_garbled_report_in_a_work_folder_fails(tmp_path, capsys):
-    make_work(tmp_path, hold="flow_setup_garbled.rpt")
+    make_work(tmp_path, fast_hold="flow_setup_garbled.rpt")
     assert main(["flow_figures.py", str(tmp_path)]) == 1
     assert capsys.readouterr().out == ""
     with pytest.raises(ReportError):

@@ -208,7 +208,11 @@ def test_amplifier_1db_point_known_law():
 
 
 def test_amplifier_1db_point_from_a_run():
-    # drive lines of the compression deck at typ, extracted core
+    # A regression test on a recorded log. The drive lines are those of compress.sp at typ
+    # with the extracted core, run inside the model bench on the chain of commit e88790c
+    # (Q1 at four emitters, code 14), and -20.36 dBm and 15.11 dB are what this reader gave
+    # for them then. They are not the present design's figures, which the model bench
+    # prints as transistor_ip1db_dbm and transistor_compress_gain_db.
     ip1db, small_signal = amplifier_1db_point((CASES / "compress_typ.log").read_text())
     assert ip1db == pytest.approx(-20.36, abs=0.01)
     assert small_signal == pytest.approx(15.11, abs=0.01)

@@ -27,6 +27,7 @@ if figures_ok
   echo "s21_ripple_db = $&s21_ripple"
   echo "s11_max_db = $&s11_worst"
 end
+echo "deck_end = 1"
 .endc
 .end
 """
@@ -39,14 +40,28 @@ def band_lines():
     return text[start:end]
 
 
-def run_band(tmp_path, element, points=239, stop="120e9"):
+class DeckError(Exception):
+    pass
+
+
+# the band lines' own messages when the sweep is not sp's
+GRID_ERRORS = ("error: the sweep puts", "error: meas gives")
+
+
+def run_band(tmp_path, element, points=239, stop="120e9", expected_errors=()):
+    """Figures that the band lines print; a deck that crashes, stops early or reports an error fails."""
     ngspice = shutil.which("ngspice")
     assert ngspice, "ngspice is needed to run the band lines of sp.sp"
     deck = tmp_path / "band.sp"
     deck.write_text(DECK.format(element=element, band=band_lines(), points=points, stop=stop))
     run = subprocess.run([ngspice, "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True, timeout=120)
-    figures = dict(re.findall(r"^(\w+) = (\S+)$", run.stdout, re.M))
-    return {name: float(value) for name, value in figures.items()}, run.stdout + run.stderr
+    log = run.stdout + run.stderr
+    figures = {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", run.stdout, re.M)}
+    errors = [line for line in log.splitlines() if re.search(r"\b(error|fatal|abort(ed)?)\b|not found|no such", line, re.I)
+              and not line.startswith(expected_errors)]
+    if run.returncode or errors or figures.get("deck_end") != 1:
+        raise DeckError(f"ngspice exit {run.returncode}, {len(errors)} error lines:\n{log}")
+    return figures, log
 
 
 def series_s21_db(impedance):
@@ -83,13 +98,24 @@ def test_flat_two_port_has_no_ripple(tmp_path):
 
 def test_sweep_short_of_the_band_prints_nothing(tmp_path):
     # a sweep that stops at 50 GHz holds no band, and the figures must not print
-    figures, log = run_band(tmp_path, "l1 p1 p2 300e-12", points=99, stop="50e9")
+    # meas finds no 60 GHz point, so the lines that use it fail, and the deck still runs to its end
+    missing_60 = ("Error: measure  s21_at60  find(AT) : out of interval", 'Error: RHS "abs(s21_at60',
+                  'Error: RHS "(band_error')
+    figures, log = run_band(tmp_path, "l1 p1 p2 300e-12", points=99, stop="50e9",
+                            expected_errors=GRID_ERRORS + missing_60)
     assert "s21_band_min_db" not in figures
     assert "s21_ripple_db" not in figures
 
 
 def test_other_grid_prints_nothing(tmp_path):
     # 120 points to 120 GHz puts no point on 60 GHz at index 118
-    figures, log = run_band(tmp_path, "l1 p1 p2 300e-12", points=120, stop="120e9")
+    figures, log = run_band(tmp_path, "l1 p1 p2 300e-12", points=120, stop="120e9", expected_errors=GRID_ERRORS)
     assert "s21_band_min_db" not in figures
-    assert "error:" in log
+    assert "error: the sweep puts" in log
+
+
+@pytest.mark.parametrize("element", ["l1 p1 p2", "l1 p1 p2 300e-12 bogus=1", "x1 p1 p2 no_such_cell"])
+def test_crashed_deck_fails(tmp_path, element):
+    # a deck that ngspice cannot run prints no band figure either, which must not pass as one
+    with pytest.raises(DeckError):
+        run_band(tmp_path, element)
