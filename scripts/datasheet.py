@@ -48,7 +48,7 @@ RF_ROWS = ["s21", "s21_band", "s21_ripple", "nf", "s11", "rollett_k", "delta", "
 CIRCUIT_ROWS = ["function", "power", "cal_cycles", "startup", "bias_stability"]
 CALIBRATION_ROWS = ["dac_range_low", "dac_range_high", "dac_half_lsb", "dac_compliance", "cal_range_end"]
 MISMATCH_ROWS = ["rollett_k_mismatch", "s21_mismatch", "nf_mismatch"]
-MODEL_ROWS = ["model_s21", "model_agreement", "ip1db", "ip1db_agreement"]
+MODEL_ROWS = ["model_s21", "model_agreement", "model_defaults", "ip1db", "ip1db_agreement"]
 
 NAMES = {
     "s21": "S21 at 60 GHz",
@@ -75,6 +75,7 @@ NAMES = {
     "nf_mismatch": "noise figure at 60 GHz",
     "model_s21": "model S21 at 60 GHz",
     "model_agreement": "model S21 against the transistors",
+    "model_defaults": "model S21 with its own defaults against the transistors",
     "ip1db": "model input 1 dB compression",
     "ip1db_agreement": "model input 1 dB point against the transistors",
 }
