@@ -78,8 +78,8 @@ test: all
 	bash tests/rtl/run.sh
 
 # every bench at the corner, each in build/signoff/BENCH_CORNER
-# A missed row does not stop the benches after it; the status at the end is 1 if any row
-# missed. Mismatch samples are left to make mc.
+# A missed row does not stop the benches after it, and the target fails at the end if any
+# row missed. Mismatch samples are left to make mc.
 typical: all
 	bash scripts/sim_benches.sh $(CONFIG) typ $(JOBS) $(BENCHES)
 

@@ -26,7 +26,7 @@ for corner in $corners; do
     met=$(grep -c '^row [^,]*, met' "$log")
     missed=$(sed -n 's/^row \([^,]*\), missed.*/\1/p' "$log" | tr '\n' ' ')
     unmeasured=$(sed -n 's/^row \([^,]*\), not measured.*/\1/p' "$log" | tr '\n' ' ')
-    line="$bench $corner: exit $code in $(( $(date +%s) - start )) s, $met rows met"
+    line="$bench $corner: exit $code in $(( $(date +%s) - start )) s, met $met"
     [ -n "$missed" ] && line="$line, missed: ${missed% }"
     [ -n "$unmeasured" ] && line="$line, not measured: ${unmeasured% }"
     if [ "$code" -ne 0 ] && [ -z "$missed$unmeasured" ]; then

@@ -96,7 +96,7 @@ Two commands then do the main job:
     make typical    # netlists, RTL, then every bench at the typical corner
     make test       # the measurement, model, flow-report, datasheet and cal_sar tests
 
-`make typical` runs every bench to its end even when one misses a row, keeps each run in build/signoff/BENCH_typ, prints one line a bench with its exit status, time and missed rows, and exits 1 if any row missed. Today that is s21_ripple of sp alone (2.46 dB against at most 2 dB), a row of our own that stands in signoff/pending. The stretch row ip1db gates nothing. `make corners` does the same at CORNER. One bench at a time at typ, with `-j 2` and no mismatch samples, took about these times (commit cf01914):
+`make typical` runs every bench to its end even when one misses a row, keeps each run in build/signoff/BENCH_typ, prints one line a bench with its exit status, time and missed rows, and ends with an error if any row missed. Today the only row that does so is s21_ripple of sp (2.46 dB against at most 2 dB), a row of our own that stands in signoff/pending. The stretch row ip1db gates nothing. `make corners` does the same at CORNER. One bench at a time at typ, with `-j 2` and no mismatch samples, took about these times (commit cf01914):
 
 | bench | time |
 |---|---|
