@@ -122,7 +122,12 @@ class Run:
         return read_printed(self.run_folder(bench, corner) / "run.log", name)
 
     def source(self, bench):
-        return netlist_source(self.run_folder(bench, "typ") / "cells.spice")
+        # a bench whose rows skip typ (dac_compliance) is read at its first corner
+        ran = [corner for corner in self.corners if (self.folder / "spec" / bench / corner).is_dir()]
+        if not ran:
+            raise DatasheetError(f"{self.folder}/spec/{bench}: no run at any corner")
+        corner = "typ" if "typ" in ran else ran[0]
+        return netlist_source(self.run_folder(bench, corner) / "cells.spice")
 
     def row_status(self, name):
         # Rows may share their about text (function_typ and function), and table.md keeps the

@@ -39,5 +39,5 @@ done
 
 echo "== results"
 printf '%s\n' "${summary[@]}"
-[ $status -eq 0 ] || echo "some rows were missed or not measured (signoff/pending lists those that are expected)"
+[ $status -eq 0 ] || echo "a row was missed or a bench did not finish (signoff/pending lists the rows not met yet)"
 exit $status

@@ -276,9 +276,11 @@ def write_run(tmp_path):
         model = run / "spec" / "model" / corner
         model.mkdir(parents=True)
         shutil.copy(CASES / "ds_model_points.csv", model / "model_points.csv")
-    for bench in ("sp", "calsim", "startup", "bias_step", "dac_range", "dac_compliance"):
-        (run / "spec" / bench / "typ").mkdir(parents=True, exist_ok=True)
-        shutil.copy(CASES / "ds_cells.spice", run / "spec" / bench / "typ" / "cells.spice")
+    # dac_compliance runs at the slow, cold corners alone
+    for bench, corner in (("sp", "typ"), ("calsim", "typ"), ("startup", "typ"), ("bias_step", "typ"),
+                          ("dac_range", "typ"), ("dac_compliance", "slow_cold")):
+        (run / "spec" / bench / corner).mkdir(parents=True, exist_ok=True)
+        shutil.copy(CASES / "ds_cells.spice", run / "spec" / bench / corner / "cells.spice")
     # cs at 1.2 V until the reset release, then 0.5 V during the search, then 0.78 V
     time = np.arange(0, 1.729e-6, 1e-9)
     code = np.where(time > 1.2e-6, 14, 0)
