@@ -65,7 +65,7 @@ The calibration holds the replica's current, not the gain: S21 at 60 GHz spans 1
 | vdda | supply | 1.08 to 1.32 V, gain stages, bias, comparator |
 | vddd | supply | 1.08 to 1.32 V, calibration logic, equal to vdda |
 | vss | ground | |
-| iref | input | reference current, 2.0 mA nominal, sourced into the replica collector; at most 10 pF on the pin. Its own 2.4 mW at 1.2 V is not in the analog supply power. It must hold its value with the pin at 0.65 vdda and stand the pin's swing during the search (0.18 to 1.22 V over typ, slow_cold and fast_cold in calsim). S21 at slow_hot moves 0.03 dB per % of it, and the smallest S21 in the band stays at 10 dB only down to about 2 % low (the datasheet's Reference current section) |
+| iref | input | reference current, 2.0 mA nominal, sourced into the replica collector; at most 10 pF on the pin. Its own 2.4 mW at 1.2 V is not in the analog supply power. It must hold its value with the pin at 0.65 vdda and stand the pin's swing during the search (0.18 to 1.22 V over typ, slow_cold and fast_cold, calsim on ccb3e21). S21 at slow_hot moves 0.03 dB per % of it, and the smallest S21 in the band stays at 10 dB only down to about 2 % low (the datasheet's Reference current section) |
 | clk | input | 50 MHz calibration clock |
 | rst_n | input | active-low reset, released at least 1 us after vdda has settled within 1 % of its final value (a supply monitor or power-good, not a 90 % threshold, because a slow ramp would calibrate at a low supply) |
 | cal_done | output | high once the code is final |
@@ -89,7 +89,7 @@ Every logic output except cmp_clk changes only after a rising edge of clk, and r
 
 One command installs what the project installs itself, make and patch from apt and the Python packages in requirements.txt, and CI runs the same script:
 
-    bash scripts/setup.sh
+    bash scripts/setup.sh    # or make setup, once make is there
 
 Two commands then do the main job:
 
