@@ -4,18 +4,25 @@
 .include xfmr_nonflipped.spice
 .include xfmr_flipped.spice
 .include emitter_line.spice
+.include rf_pad.spice
+.include pad_stub.spice
 
 .subckt quolna rf_in rf_out vdda vss iref code4 code3 code2 code1 code0 half cmp_clk dec
 
 * input match, rf_in AC-coupled to the T1 primary
 * The series MIM takes part of the primary's reactance out, which moves the source impedance
 * at the Q1 base toward its noise match near 60 GHz, and the emitter line gives the real part
-* at the base (about wT Le). A lossless element at a port leaves K as it was. The rppd bleed
-* (about 5 kohm) gives the pad a DC path, as at rf_out.
+* at the base (about wT Le).
 xt1 t1_primary vss b1 vb1 vss xfmr_nonflipped
-xblock_in rf_in t1_primary cap_cmim w=6.50u l=6.50u m=1
-xtrim_in rf_in vss cap_cmim w=1.14u l=1.14u m=1
-xbleed_in rf_in vss vss rppd w=0.5u l=10u b=0 m=1
+xblock_in rf_in t1_primary cap_cmim w=6.00u l=6.00u m=1
+
+* rf_in pad and its ESD path
+* A shorted TopMetal2 stub, 10 um wide and 400 um long, takes an HBM zap from the pad to vss
+* and resonates the pad's 36 fF near 60 GHz, so it replaces the trim and the bleed. At 2 kV HBM
+* (1.3 A peak) it carries 43 mA/um2 in 3 um of TopMetal2 and drops about 0.6 V over its
+* 0.44 ohm. Its Q at 60 GHz is about 11, which costs about 0.4 dB of NF at slow_hot.
+xpad_in rf_in vss rf_pad
+xstub_in rf_in vss vss pad_stub
 
 xcore b1 c1 e1 b2 c2 nb vb1 vb2 iref vss lna_core
 
