@@ -3,16 +3,18 @@ Quolna drawn core between its transformer models, S21 at the trimmed replica cur
 .include ../spice/xfmr_nonflipped.spice
 .include ../spice/xfmr_flipped.spice
 .include ../spice/emitter_line.spice
+.include ../spice/rf_pad.spice
+.include ../spice/pad_stub.spice
 
 .param vdd=1.2
 
 vdda vdda 0 {vdd}
 
-* transformers, emitter line and port trims as at the top level
+* transformers, emitter line, rf_in pad and stub, and port trims as at the top level
 xt1 t1_primary 0 b1 vb1 0 xfmr_nonflipped
-xblock_in rf_in t1_primary cap_cmim w=6.50u l=6.50u m=1
-xtrim_in rf_in 0 cap_cmim w=1.14u l=1.14u m=1
-xbleed_in rf_in 0 0 rppd w=0.5u l=10u b=0 m=1
+xblock_in rf_in t1_primary cap_cmim w=6.00u l=6.00u m=1
+xpad_in rf_in 0 rf_pad
+xstub_in rf_in 0 0 pad_stub
 xdut b1 c1 e1 b2 c2 nb vb1 vb2 cs 0 lna_core
 xline e1 0 0 emitter_line
 xt2 c1 vdda b2 vb2 0 xfmr_flipped

@@ -19,7 +19,8 @@ from model_figures import (ModelBenchError, Z0, amplifier_1db_point, cascade_out
 BENCHES = os.path.join(ROOT, "benches")
 TOP = os.path.join(ROOT, "spice/quolna.spice")
 PASSIVES = [os.path.join(ROOT, "spice", name)
-            for name in ("xfmr_nonflipped.spice", "xfmr_flipped.spice", "emitter_line.spice")]
+            for name in ("xfmr_nonflipped.spice", "xfmr_flipped.spice", "emitter_line.spice", "rf_pad.spice",
+                         "pad_stub.spice")]
 MODEL_SOURCES = [os.path.join(ROOT, "model/quolna_model.sv"), os.path.join(ROOT, "rtl/cal_sar.sv"),
                  os.path.join(BENCHES, "model_tb.sv")]
 
@@ -193,8 +194,8 @@ def main():
         "@CORE@": core,
         "@INPUT_TRANSFORMER@": "\n".join([place(instances, "xt1", b1="t1_out", vb1="0", vss="0"),
                                           place(instances, "xblock_in", rf_in="t1_in"),
-                                          place(instances, "xtrim_in", rf_in="t1_in", vss="0"),
-                                          place(instances, "xbleed_in", rf_in="t1_in", vss="0")]),
+                                          place(instances, "xpad_in", rf_in="t1_in", vss="0"),
+                                          place(instances, "xstub_in", rf_in="t1_in", vss="0")]),
         "@INTERSTAGE@": place(instances, "xt2", c1="t2_in", vdda="0", b2="t2_out", vb2="0", vss="0"),
         "@OUTPUT_TRANSFORMER@": "\n".join([place(instances, "xt3", c2="t3_in", vdda="0", vss="0"),
                                            place(instances, "xblock_out", rf_out="t3_out"),
@@ -242,8 +243,8 @@ def main():
                 *bias_blocks,
                 place(instances, "xt1", vss="0"),
                 place(instances, "xblock_in"),
-                place(instances, "xtrim_in", vss="0"),
-                place(instances, "xbleed_in", vss="0"),
+                place(instances, "xpad_in", vss="0"),
+                place(instances, "xstub_in", vss="0"),
             ]),
             "@DRIVE@": "\n".join(["vdrive drive1 0 dc 0 sin(0 1m 60e9)", "rdrive1 drive1 rf_in 50",
                                   "rload1 c1 vdda 1k", "lload1 c1 vdda 1n", "cload1 c1 vdda 1f"]),
