@@ -60,7 +60,7 @@ The calibration holds the replica's current, not the gain: S21 at 60 GHz spans 1
 
 | port | direction | description |
 |---|---|---|
-| rf_in | input | 50 ohm, AC-coupled to the T1 primary through a series MIM, no DC path on the pin |
+| rf_in | input | 50 ohm, AC-coupled to the T1 primary through a series MIM, about 2 ohm to vss at DC through the pad's shorted stub (its ESD path) |
 | rf_out | output | 50 ohm, AC-coupled from the T3 secondary through a series MIM, about 5 kohm to vss |
 | vdda | supply | 1.08 to 1.32 V, gain stages, bias, comparator |
 | vddd | supply | 1.08 to 1.32 V, calibration logic, equal to vdda |
@@ -101,13 +101,13 @@ The project needs these tools on the machine: the IHP SG13G2 kit under `$PDK_ROO
 | folder | contents |
 |---|---|
 | xschem/ | leaf cells (gain_stage, bias_mirror, bias_dac, strongarm) and, in gen/, the scripts that type out the generated ones (gain_stage, bias_mirror and bias_dac) |
-| spice/ | lna_core and quolna, the levels above the leaf cells, and the transformer and emitter line models |
+| spice/ | lna_core and quolna, the levels above the leaf cells, the transformer and line models, and the rf_in pad's capacitance |
 | rtl/ | cal_sar and its d_cosim wrapper |
 | flow/ | the OpenROAD flow script, its configuration, constraints and OpenSTA script |
 | model/ | quolna_model, the real-number model of gain, noise figure and calibration state |
 | benches/ | ngspice testbenches sp, calsim, startup, bias_step, dac_compliance and core, the command benches dac_range, model (with its block decks model_*.sp, the transistor compression deck compress.sp and its Icarus testbench) and logic (with its Icarus testbenches), and bench-side includes in lib/ |
 | python/ | the minimum insertion loss measurement, the two-port arithmetic, parsers and compression figures of the model bench, the area-split and deck-editing helpers, the flow's report reader and the datasheet's data reader |
-| scripts/ | the transformer model fit and the emitter line model (with the drawn strap), which write spice/xfmr_*.spice and spice/emitter_line.spice, the long records on the model, the area-split study and the coupling-capacitance study on sp's decks, and the datasheet script |
+| scripts/ | the transformer model fit and the TopMetal2 line model (the emitter line with the drawn strap, and the rf_in pad stub), which write spice/xfmr_*.spice, spice/emitter_line.spice and spice/pad_stub.spice, the long records on the model, the area-split study and the coupling-capacitance study on sp's decks, and the datasheet script |
 | layout/ | the KLayout script that draws lna_core, our measurement of LU.b and the wide-metal spacing rules, and the picture script |
 | tests/ | pytest and Icarus tests, their inputs in cases/, planted faults in faults/ |
 | signoff/ | the two sign-off configurations (quolna and the drawn core lna_core), the locked limits and the pending list |
