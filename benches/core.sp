@@ -22,18 +22,18 @@ xdut b1 c1 e1 b2 c2 nb vb1 vb2 cs 0 lna_core
 xline e1 0 0 emitter_line
 xt2 c1 vdd_t2 b2 vb2 0 xfmr_flipped
 xt3 c2 vdd_t3 t3_secondary 0 0 xfmr_nonflipped
-xblock_out t3_secondary rf_out cap_cmim w=7.00u l=7.00u m=1
+xblock_out t3_secondary rf_out cap_cmim w=5.50u l=5.50u m=1
 xtrim_out rf_out 0 cap_cmim w=1.50u l=1.50u m=1
 xbleed_out rf_out 0 0 rppd w=0.5u l=10u b=0 m=1
 
 * supply ends of the T2 and T3 primaries, bypass, feed and damping as at the top level
-xbypass_t2 vdd_t2 0 cap_cmim w=36.5u l=36.5u m=1
+xbypass_t2 vdd_t2 0 cap_cmim w=51.6u l=51.6u m=1
 xfeed_t2_0 vdda vdd_t2 0 rppd w=20u l=0.5u b=0 m=1
 xfeed_t2_1 vdda vdd_t2 0 rppd w=20u l=0.5u b=0 m=1
 xdamp_t2_0 vdd_t2 damp_t2 cap_cmim w=51.6u l=51.6u m=1
 xdamp_t2_1 vdd_t2 damp_t2 cap_cmim w=51.6u l=51.6u m=1
 xdamp_r_t2 damp_t2 0 0 rppd w=20u l=0.5u b=0 m=1
-xbypass_t3 vdd_t3 0 cap_cmim w=36.5u l=36.5u m=1
+xbypass_t3 vdd_t3 0 cap_cmim w=51.6u l=51.6u m=1
 xfeed_t3_0 vdda vdd_t3 0 rppd w=20u l=0.5u b=0 m=1
 xfeed_t3_1 vdda vdd_t3 0 rppd w=20u l=0.5u b=0 m=1
 xdamp_t3_0 vdd_t3 damp_t3 cap_cmim w=51.6u l=51.6u m=1

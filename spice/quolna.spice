@@ -33,34 +33,35 @@ xline e1 vss vss emitter_line
 xt2 c1 vdd_t2 b2 vb2 vss xfmr_flipped
 
 * supply end of the T2 primary
-* xbypass_t2 is stage 1's return at 60 GHz (1.2 ohm), since the package lead on vdda is
-* 113 ohm or more there. The two feed resistors (5 ohm) keep the stages apart through vdda,
-* which lifts K at fast_cold_wcs from 1.54 with the bypass alone to 1.81, for 16 mV of
-* drop at stage 1's 3.3 mA.
-xbypass_t2 vdd_t2 vss cap_cmim w=36.5u l=36.5u m=1
+* xbypass_t2 (4 pF, 0.66 ohm at 60 GHz) is stage 1's return, since the package lead on vdda
+* is 113 ohm or more there. At 2 pF it left 0.03 dB of in-band S21 at slow_hot. The two feed
+* resistors (5 ohm) keep the stages apart through vdda, which lifted K at fast_cold_wcs from
+* 1.54 with a bypass alone to 1.81, for 16 mV of drop at stage 1's 3.3 mA.
+xbypass_t2 vdd_t2 vss cap_cmim w=51.6u l=51.6u m=1
 xfeed_t2_0 vdda vdd_t2 vss rppd w=20u l=0.5u b=0 m=1
 xfeed_t2_1 vdda vdd_t2 vss rppd w=20u l=0.5u b=0 m=1
 
 * damping of the lead
-* A lead of 0.3 to 2 nH rings with the 20 pF on chip at 3.1 to 0.8 GHz. Each leg puts 10 ohm
+* A lead of 0.3 to 2 nH rings with the 24 pF on chip at 2.9 to 0.7 GHz. Each leg puts 10 ohm
 * in series with 8 pF, so with the feed each stage's branch is 15 ohm and both give 7.5 ohm,
-* near sqrt(L/C) of 4 to 10 ohm. The peak supply impedance at the primary is 6.5 to 21 ohm,
-* against 31 to 187 ohm with the bypass alone.
+* near sqrt(L/C) of 4 to 9 ohm. With 2 pF bypasses the peak supply impedance at the primary
+* was 6.5 to 21 ohm, against 31 to 187 ohm with the bypass alone.
 xdamp_t2_0 vdd_t2 damp_t2 cap_cmim w=51.6u l=51.6u m=1
 xdamp_t2_1 vdd_t2 damp_t2 cap_cmim w=51.6u l=51.6u m=1
 xdamp_r_t2 damp_t2 vss vss rppd w=20u l=0.5u b=0 m=1
 
 * output match, rf_out AC-coupled to the T3 secondary
 * The series MIM retunes the output toward the low edge of the band, which lifts the smallest
-* S21 from 57 to 64 GHz. The rppd bleed (about 5 kohm) gives the pad a DC path and holds
-* abs(delta) below 1 at the low end of the sweep, where both ports are now blocked.
+* S21 from 57 to 64 GHz. At 5.5 um it took back most of what the rf_in stub's loss cost there.
+* The rppd bleed (about 5 kohm) gives rf_out a DC path and holds abs(delta) below 1 at the low
+* end of the sweep, where the port is blocked.
 xt3 c2 vdd_t3 t3_secondary vss vss xfmr_nonflipped
-xblock_out t3_secondary rf_out cap_cmim w=7.00u l=7.00u m=1
+xblock_out t3_secondary rf_out cap_cmim w=5.50u l=5.50u m=1
 xtrim_out rf_out vss cap_cmim w=1.50u l=1.50u m=1
 xbleed_out rf_out vss vss rppd w=0.5u l=10u b=0 m=1
 
 * supply end of the T3 primary, as at T2 (2.2 mA, 11 mV of drop)
-xbypass_t3 vdd_t3 vss cap_cmim w=36.5u l=36.5u m=1
+xbypass_t3 vdd_t3 vss cap_cmim w=51.6u l=51.6u m=1
 xfeed_t3_0 vdda vdd_t3 vss rppd w=20u l=0.5u b=0 m=1
 xfeed_t3_1 vdda vdd_t3 vss rppd w=20u l=0.5u b=0 m=1
 xdamp_t3_0 vdd_t3 damp_t3 cap_cmim w=51.6u l=51.6u m=1
