@@ -284,3 +284,45 @@ The regulated DAC output, the re-tuned RF chain and the AC-coupled ports changed
      - low
      - No range failure is shown when it is added to the area ratio (1.7 to 2.4 codes left at the top). The calibration's mismatch run draws MOS and HBT mismatch together.
      - calsim cal_error over 20 samples at slow_cold.
+
+Third review of the landed design
+---------------------------------
+
+The landed design was read again on a chip's terms: its supply through a package, rf_in on a pad, the mismatch records on the final tree, and the commands and texts that a user of the IP meets first. The figures of its seven findings come from decks that copy sp's run folder and change one thing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 8 36 24
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - With 0.5 nH and 0.2 ohm in series with vdda at fast_cold_wcs, K falls from 1.72 to 0.93 at 47.3 GHz. The vdda ends of the T2 and T3 primaries carry each stage's 60 GHz current and have no decoupling, and the benches' supply is ideal.
+     - high
+     - Each primary has its own supply node with a 4 pF bypass MIM (its RF return), a damping leg of 8 pF behind 10 ohm of rppd, and a 5 ohm rppd feed from vdda that keeps the stages apart. The RF benches and calsim feed vdda through a package lead (0.2 ohm and the worst inductance of a 0.3 to 2 nH sweep). K at fast_cold_wcs is 1.66, 1.059 worst of 20 samples, and does not move over the sweep.
+     - sp rows rollett_k, delta and rollett_k_mismatch with the lead in; ``make lead_sweep``; the sweep table in the design notes (Packaged supply).
+   * - rf_in has no ESD path and no pad. Behind the series MIM only the 5 kohm bleed reaches ground, so 10 mA into rf_in lifts it to tens of volts, and no pad capacitance is in any figure.
+     - high
+     - A 36 fF pad estimate (60 um of TopMetal2 on TopMetal1 over a Metal1 shield, from the kit's extraction coefficients) and a shorted TopMetal2 stub, 10 um by 400 um, from the pad to vss. The stub resonates the pad near 60 GHz and carries an HBM zap, and it replaces the trim and the bleed. It costs about 0.4 dB of NF at slow_hot, which the series MIM (6.5 to 6.0 um, Q1's noise match) pays back in part, and the band minimum it took is paid by K margin (output series MIM 5.5 um, 4 pF bypasses, Q2's damper 4 um).
+     - sp rows nf, nf_mismatch, s11, s21_band at every corner; the design notes (rf_in pad and its ESD path, Trading K for the band minimum).
+   * - Over 100 samples at fast_cold_wcs K falls to 0.841 and S11 rises to -6.28 and -6.74 dB, and at slow_hot NF reaches 6.97 dB and S21 10.18 dB. No row judges S11 over mismatch.
+     - high
+     - A new row s11_mismatch (at most -7 dB over 20 samples at fast_cold_wcs). The supply feeds and the stub lifted K and S11 over mismatch. The 100-sample records on the final tree, failures included, are in the design notes.
+     - rows s11_mismatch, rollett_k_mismatch, s21_mismatch and nf_mismatch; the 100-sample records.
+   * - In a clean clone ``make typical`` exits 2 after sp, because signoff sim exits 1 on the pending s21_ripple row and the loop stops; ``make corners`` likewise. The README's set-up does not install requirements.txt.
+     - high
+     - scripts/sim_benches.sh runs every bench to its end, prints a line a bench with its missed rows, and exits 1 at the end. scripts/setup.sh installs the apt packages and requirements.txt for both ``make setup`` and .ci/run. The README names the rows that make ``make typical`` exit 1 and the run times.
+     - ``make typical`` after ``make clean`` (nine benches, exit 1 on s21_ripple alone).
+   * - model/quolna_model.sv's defaults come from the four-emitter chain, and with them the model gives 15.14 dB and 5.31 dB at typ against 15.76 and 4.86 dB on transistors.
+     - high
+     - ``make model`` writes the defaults from the typ run of the model bench into a generated section (scripts/model_defaults.py). The model bench also runs the model with its own defaults at typ, and the new row model_defaults holds them to the transistors within 0.5 dB.
+     - row model_defaults at typ.
+   * - Texts contradict the netlists. rf_in is said to have no DC path, the datasheet leaves out dac_compliance and prints an overshoot of 9.38e-07 %, the block diagram lacks the port networks, the notes give the mirror row as D B R R B B R R B D, Q1's Cpi as 50 fF and 0.76 dB of S21 margin, and the README says the series MIMs leave stability untouched. iref's power, accuracy, temperature shape and compliance are not given.
+     - medium
+     - Each text fixed at its source (scripts/datasheet.py for the datasheet, which prints near-zero figures as 0 and lists every bench). The datasheet and the README give iref's 2.4 mW at 1.2 V outside the power row, the S21 slope against its current, its assumed constant temperature shape with what PTAT and CTAT shapes would do, and the pin's swing from calsim.
+     - ``make datasheet`` in CI; tests/test_datasheet.py; scripts/iref_sensitivity.py.
+   * - tests/test_flow_figures.py copies the same reports to both corners, so a slow and fast swap passes. tests/test_sp_band.py passes a deck that crashed. tests/test_model_figures.py holds figures of an old run without saying that it is a regression test.
+     - low
+     - Each corner gets its own report and the test checks where each figure lands. The band test fails on a crashed or unfinished deck. The model figures test says that it is a regression test and names its run.
+     - ``make test``.

@@ -81,7 +81,7 @@ NAMES = {
 }
 
 PORTS = [
-    ("rf_in", "input", "RF input, 50 ohm, AC-coupled to the input transformer through a series MIM, no DC path on the pin"),
+    ("rf_in", "input", "RF input on a pad of about 36 fF, 50 ohm, AC-coupled to the input transformer through a series MIM; a shorted TopMetal2 stub from the pad to vss is its ESD path (about 1.9 ohm at DC)"),
     ("rf_out", "output", "RF output, 50 ohm, AC-coupled from the output transformer through a series MIM, about 5 kohm to vss"),
     ("vdda", "supply", "gain stages, bias DAC and comparator"),
     ("vddd", "supply", "calibration logic, at the voltage of vdda"),

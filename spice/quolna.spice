@@ -19,8 +19,9 @@ xblock_in rf_in t1_primary cap_cmim w=6.00u l=6.00u m=1
 * rf_in pad and its ESD path
 * A shorted TopMetal2 stub, 10 um wide and 400 um long, takes an HBM zap from the pad to vss
 * and resonates the pad's 36 fF near 60 GHz, so it replaces the trim and the bleed. At 2 kV HBM
-* (1.3 A peak) it carries 43 mA/um2 in 3 um of TopMetal2 and drops about 0.6 V over its
-* 0.44 ohm. Its Q at 60 GHz is about 11, which costs about 0.4 dB of NF at slow_hot.
+* (1.3 A peak) it carries 43 mA/um2 in 3 um of TopMetal2. The strip is 0.44 ohm and the model
+* 1.9 ohm at DC with its Metal1 return, so the pad rises about 2.5 V at that peak. Its Q at
+* 60 GHz is about 11, which costs about 0.4 dB of NF at slow_hot.
 xpad_in rf_in vss rf_pad
 xstub_in rf_in vss vss pad_stub
 
