@@ -27,13 +27,15 @@ xtrim_out rf_out 0 cap_cmim w=1.50u l=1.50u m=1
 xbleed_out rf_out 0 0 rppd w=0.5u l=10u b=0 m=1
 
 * supply ends of the T2 and T3 primaries, bypass, feed and damping as at the top level
-xbypass_t2 vdd_t2 0 cap_cmim w=51.6u l=51.6u m=1
+xbypass_t2 vdd_t2 bypass_t2 cap_cmim w=51.6u l=51.6u m=1
+lbypass_t2 bypass_t2 0 2p
 xfeed_t2_0 vdda vdd_t2 0 rppd w=20u l=0.5u b=0 m=1
 xfeed_t2_1 vdda vdd_t2 0 rppd w=20u l=0.5u b=0 m=1
 xdamp_t2_0 vdd_t2 damp_t2 cap_cmim w=51.6u l=51.6u m=1
 xdamp_t2_1 vdd_t2 damp_t2 cap_cmim w=51.6u l=51.6u m=1
 xdamp_r_t2 damp_t2 0 0 rppd w=20u l=0.5u b=0 m=1
-xbypass_t3 vdd_t3 0 cap_cmim w=51.6u l=51.6u m=1
+xbypass_t3 vdd_t3 bypass_t3 cap_cmim w=51.6u l=51.6u m=1
+lbypass_t3 bypass_t3 0 2p
 xfeed_t3_0 vdda vdd_t3 0 rppd w=20u l=0.5u b=0 m=1
 xfeed_t3_1 vdda vdd_t3 0 rppd w=20u l=0.5u b=0 m=1
 xdamp_t3_0 vdd_t3 damp_t3 cap_cmim w=51.6u l=51.6u m=1

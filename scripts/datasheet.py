@@ -30,15 +30,15 @@ AGREE_DB = 0.01
 # What S21 asks of the reference, from scripts/iref_sensitivity.py on sp's run decks (first pass,
 # extracted core) of signoff sim at slow_hot and slow_cold; rerun it when the RF chain changes.
 IREF_RUN = ("scripts/iref_sensitivity.py on the sp run decks of ``signoff sim`` at slow_hot and slow_cold, "
-            "commit ccb3e21")
-IREF_S21_PER_PERCENT_DB = 0.030
-IREF_S21_FLOOR_MA = 1.27
-IREF_BAND_FLOOR_MA = 1.96
+            "commit 64839bd")
+IREF_S21_PER_PERCENT_DB = 0.028
+IREF_S21_FLOOR_MA = 1.23
+IREF_BAND_FLOOR_MA = 1.97
 # reference, code and S21 at 60 GHz at 0 C (slow_cold) and 85 C (slow_hot), for three shapes
 IREF_SHAPES = [
-    ("constant, as in every bench", (2.00, 16, 14.06), (2.00, 17, 11.48)),
-    ("PTAT, 2.0 mA at 27 C", (1.82, 13, 13.84), (2.39, 23, 11.86)),
-    ("CTAT, -0.33 % per K from 2.0 mA at 27 C", (2.18, 19, 14.26), (1.61, 10, 10.82)),
+    ("constant, as in every bench", (2.00, 16, 14.12), (2.00, 17, 11.55)),
+    ("PTAT, 2.0 mA at 27 C", (1.82, 13, 13.91), (2.39, 23, 11.90)),
+    ("CTAT, -0.33 % per K from 2.0 mA at 27 C", (2.18, 19, 14.30), (1.617, 10, 10.93)),
 ]
 COMPLIANCE_CORNERS = ["typ", "slow_cold", "fast_cold"]
 # from just before the reset release (1.095 us in calsim) to the end of the run
@@ -47,7 +47,7 @@ SEARCH_START = 1.05e-6
 RF_ROWS = ["s21", "s21_band", "s21_ripple", "nf", "s11", "rollett_k", "delta", "s21_frozen", "rollett_k_frozen"]
 CIRCUIT_ROWS = ["function", "power", "cal_cycles", "startup", "bias_stability"]
 CALIBRATION_ROWS = ["dac_range_low", "dac_range_high", "dac_half_lsb", "dac_compliance", "cal_range_end"]
-MISMATCH_ROWS = ["rollett_k_mismatch", "s21_mismatch", "nf_mismatch"]
+MISMATCH_ROWS = ["rollett_k_mismatch", "s11_mismatch", "s21_mismatch", "nf_mismatch"]
 MODEL_ROWS = ["model_s21", "model_agreement", "model_defaults", "ip1db", "ip1db_agreement"]
 
 NAMES = {
@@ -83,7 +83,8 @@ NAMES = {
 PORTS = [
     ("rf_in", "input", "RF input on a pad of about 36 fF, 50 ohm, AC-coupled to the input transformer through a series MIM; a shorted TopMetal2 stub from the pad to vss is its ESD path (about 1.9 ohm at DC)"),
     ("rf_out", "output", "RF output, 50 ohm, AC-coupled from the output transformer through a series MIM, about 5 kohm to vss"),
-    ("vdda", "supply", "gain stages, bias DAC and comparator"),
+    ("vdda", "supply", "gain stages, bias DAC and comparator; from a supply pad with a vdda-to-vss clamp, "
+                              "which the macro does not have"),
     ("vddd", "supply", "calibration logic, at the voltage of vdda"),
     ("vss", "ground", "common ground"),
     ("iref", "input", "reference current into the replica collector, 2.0 mA, at most 10 pF on the pin (see Reference current)"),

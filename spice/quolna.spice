@@ -38,7 +38,11 @@ xt2 c1 vdd_t2 b2 vb2 vss xfmr_flipped
 * is 113 ohm or more there. At 2 pF it left 0.03 dB of in-band S21 at slow_hot. The two feed
 * resistors (5 ohm) keep the stages apart through vdda, which lifted K at fast_cold_wcs from
 * 1.54 with a bypass alone to 1.81, for 16 mV of drop at stage 1's 3.3 mA.
-xbypass_t2 vdd_t2 vss cap_cmim w=51.6u l=51.6u m=1
+* The bypass sits at the winding's end, and lbypass_t2 is our estimate of its strap and of
+* the ground plane back to the stage's emitter. Neither the kit's MIM model nor a C-only
+* extraction has it, and at 5 pH it would cost 0.12 dB of in-band S21 at slow_hot.
+xbypass_t2 vdd_t2 bypass_t2 cap_cmim w=51.6u l=51.6u m=1
+lbypass_t2 bypass_t2 vss 2p
 xfeed_t2_0 vdda vdd_t2 vss rppd w=20u l=0.5u b=0 m=1
 xfeed_t2_1 vdda vdd_t2 vss rppd w=20u l=0.5u b=0 m=1
 
@@ -62,7 +66,8 @@ xtrim_out rf_out vss cap_cmim w=1.50u l=1.50u m=1
 xbleed_out rf_out vss vss rppd w=0.5u l=10u b=0 m=1
 
 * supply end of the T3 primary, as at T2 (2.2 mA, 11 mV of drop)
-xbypass_t3 vdd_t3 vss cap_cmim w=51.6u l=51.6u m=1
+xbypass_t3 vdd_t3 bypass_t3 cap_cmim w=51.6u l=51.6u m=1
+lbypass_t3 bypass_t3 vss 2p
 xfeed_t3_0 vdda vdd_t3 vss rppd w=20u l=0.5u b=0 m=1
 xfeed_t3_1 vdda vdd_t3 vss rppd w=20u l=0.5u b=0 m=1
 xdamp_t3_0 vdd_t3 damp_t3 cap_cmim w=51.6u l=51.6u m=1

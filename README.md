@@ -68,7 +68,7 @@ The calibration holds the replica's current, not the gain: S21 at 60 GHz spans 1
 |---|---|---|
 | rf_in | input | 50 ohm, on a pad of about 36 fF (our estimate), AC-coupled to the T1 primary through a series MIM; a shorted TopMetal2 stub from the pad to vss resonates the pad near 60 GHz and is its ESD path (about 1.9 ohm at DC) |
 | rf_out | output | 50 ohm, AC-coupled from the T3 secondary through a series MIM, about 5 kohm to vss; drives the on-chip mixer that follows, so it has no pad |
-| vdda | supply | 1.08 to 1.32 V, gain stages, bias, comparator |
+| vdda | supply | 1.08 to 1.32 V, gain stages, bias, comparator. The macro has no supply clamp of its own, so vdda must come from a supply pad with a vdda-to-vss clamp (the kit's sg13g2_IOPadVdd has one), which also carries the return of an ESD zap into rf_in against vdda |
 | vddd | supply | 1.08 to 1.32 V, calibration logic, equal to vdda |
 | vss | ground | |
 | iref | input | reference current, 2.0 mA nominal, sourced into the replica collector; at most 10 pF on the pin. Its own 2.4 mW at 1.2 V is not in the analog supply power. It must hold its value with the pin at 0.65 vdda and stand the pin's swing during the search (0.18 to 1.22 V over typ, slow_cold and fast_cold, calsim on ccb3e21). S21 at slow_hot moves 0.03 dB per % of it, and the smallest S21 in the band stays at 10 dB only down to about 2 % low (the datasheet's Reference current section) |
