@@ -30,15 +30,15 @@ AGREE_DB = 0.01
 # What S21 asks of the reference, from scripts/iref_sensitivity.py on sp's run decks (first pass,
 # extracted core) of signoff sim at slow_hot and slow_cold; rerun it when the RF chain changes.
 IREF_RUN = ("scripts/iref_sensitivity.py on the sp run decks of ``signoff sim`` at slow_hot and slow_cold, "
-            "commit 64839bd")
+            "commit 5e2478f")
 IREF_S21_PER_PERCENT_DB = 0.028
 IREF_S21_FLOOR_MA = 1.23
-IREF_BAND_FLOOR_MA = 1.97
+IREF_BAND_FLOOR_MA = 1.98
 # reference, code and S21 at 60 GHz at 0 C (slow_cold) and 85 C (slow_hot), for three shapes
 IREF_SHAPES = [
-    ("constant, as in every bench", (2.00, 16, 14.12), (2.00, 17, 11.55)),
-    ("PTAT, 2.0 mA at 27 C", (1.82, 13, 13.91), (2.39, 23, 11.90)),
-    ("CTAT, -0.33 % per K from 2.0 mA at 27 C", (2.18, 19, 14.30), (1.617, 10, 10.93)),
+    ("constant, as in every bench", (2.00, 16, 14.13), (2.00, 17, 11.55)),
+    ("PTAT, 2.0 mA at 27 C", (1.82, 13, 13.92), (2.39, 23, 11.90)),
+    ("CTAT, -0.33 % per K from 2.0 mA at 27 C", (2.18, 19, 14.30), (1.617, 10, 10.94)),
 ]
 COMPLIANCE_CORNERS = ["typ", "slow_cold", "fast_cold"]
 # from just before the reset release (1.095 us in calsim) to the end of the run
