@@ -5,6 +5,11 @@ Quolna S-parameters and noise figure at the calibrated bias
 
 .param vdd=1.2
 
+* The first Newton step from zero can feed the HBT's temperature limiter a NaN that stays in
+* its state, and a later operating point of the search then fails (fast_cold_wcs sample 51 of
+* 100). Starting from gmin stepping avoids it, and the figures do not move.
+.option noopiter
+
 * the chip's vdda pad through the package, ground is the chip's plane
 vdda supply 0 {vdd}
 xlead supply vdda package_lead

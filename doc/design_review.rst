@@ -326,3 +326,33 @@ The landed design was read again on a chip's terms: its supply through a package
      - low
      - Each corner gets its own report and the test checks where each figure lands. The band test fails on a crashed or unfinished deck. The model figures test says that it is a regression test and names its run.
      - ``make test``.
+
+Review of the third changed plan
+--------------------------------
+
+The package lead, the supply network at the primaries and the rf_in pad and stub changed the top level, so the changed plan was reviewed as the first one was, by a reviewer with only the requirement and the changed plan. It built small decks on the kit's models (no core netlist, so it did not compute the whole amplifier's K, S11 or S21) and worked by hand. It found no fault in the stages' DC headroom at 1.08 V (collectors at 1.029 V or more, base-collector junctions reverse biased by 0.10 V or more), the damping of the lead (a peak of 6.2 ohm at 2.5 GHz for 0.3 nH and 19 ohm at 0.71 GHz for 2 nH, a Q of about 2), start-up through the lead (1.3203 V on chip against 1.3182 V settled on a 100 ns ramp at fast_cold, no overshoot on a 200 us ramp), an HBM zap from rf_in to vss of either polarity (1.22 A peak, at most 0.54 V on the pad and across the series MIM, 35 mV at Q1's base), or the noise of the stub (0.34 dB at Q 11 and 27 C, 0.44 dB at 85 C). It did not check mismatch, the calibration sequence, CDM or MIM breakdown.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 8 36 24
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A 2 kV HBM zap from rf_in to the vdda pin with vss floating: the stub takes the current to vss, and only the 24 pF of MIM and small junctions join vss to vdda. At -2 kV Q1's Vce passes 1.6 V after 0.5 ns and vdda to vss reaches 21.5 V at 2 ns; a zap on vdda against vss takes the same path.
+     - high
+     - The macro has no supply clamp, and a chip's vdda pad normally carries one. The README and datasheet now require vdda to come from a supply pad with a vdda-to-vss clamp (the kit's sg13g2_IOPadVdd has one). The clamp's capacitance and leakage are not in any bench of ours.
+     - The port tables. Not simulated here with a clamp.
+   * - The 4 pF bypass is inductive at 60 GHz once its connection has more than about 1.8 pH, and neither the kit's MIM model nor a C-only extraction carries that inductance. With 5 to 20 pH the coupling between the two supply nodes rises from -24.8 dB to between -18.1 and -7.4 dB.
+     - medium
+     - An estimate of each bypass's strap and ground return (2 pH) is now in spice/quolna.spice and benches/core.sp. On sp's decks 5 pH would cost 0.12 dB of the band minimum at slow_hot and 10 pH 0.39 dB, so the placement at the winding's end is a layout rule for the top level. With 2 pH the band minimum at slow_hot is 10.03 dB and K over 20 samples at fast_cold_wcs 1.032.
+     - sp at every corner and the mismatch rows; the design notes (Packaged supply).
+   * - A 200 us supply ramp with the 50 MHz clock running rings the lead at each edge, about 87 time points a cycle against 50 without it, so a comparator alone would take about 4 minutes a corner.
+     - medium
+     - None needed in CI: calsim ramps vdda in 100 ns and releases rst_n after it settles, and the startup bench's ramps have no lead and no clock. A slow ramp with the lead stays out of CI.
+     - calsim and startup run times in CI.
+   * - A lumped 151 pH stub resonates the 36 fF pad at 68 GHz rather than near 60 GHz, and its own 35 fF and 50 degrees of length move the shunt susceptance at 60 GHz from -3.85 mS to +0.91 mS.
+     - low
+     - No fault in the design: the plan gave only the stub's inductance, while spice/pad_stub.spice is the line in six LC sections with its 35.6 fF, and the series MIM was sized against it.
+     - sp's s11 and s11_mismatch rows.

@@ -71,6 +71,7 @@ NAMES = {
     "dac_compliance": "code-31 current lost 20 mV above the bias device",
     "cal_range_end": "range_end after calibration",
     "rollett_k_mismatch": "smallest Rollett K, 1 to 120 GHz",
+    "s11_mismatch": "largest S11, 57 to 64 GHz",
     "s21_mismatch": "S21 at 60 GHz",
     "nf_mismatch": "noise figure at 60 GHz",
     "model_s21": "model S21 at 60 GHz",
