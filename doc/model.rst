@@ -208,6 +208,8 @@ From ``signoff sim signoff/quolna.toml model --corner C --samples 0`` at each co
      - -4.3
      - -19.70
 
+On the chain with the rf_in pad and the supply network (CI run on cb303a4) the 1 dB point is -17.41 dBm at typ and -19.68 dBm at fast_cold_wcs, the lowest, within 0.18 dB of the transistors at typ, fast_cold and fast_cold_wcs. The table above was not rerun on that chain.
+
 The output stage compresses first at every corner. Stage 1 alone would reach 1 dB 12 to 19 dB higher, and at the amplifier's 1 dB point it takes between 0.0001 and 0.006 dB of the compression. The output stage compresses at about the same output power at every corner (its output 1 dB point on transistors lies between -7.9 and -4.8 dBm), so the input point follows the gain. The row ip1db_agreement holds the model within 1 dB of the transistors at typ, fast_cold and fast_cold_wcs, and the bench prints the same figure at the other corners.
 
 Limits

@@ -30,37 +30,38 @@ The drawn core (lna_core) holds both gain stages and the bias mirror. The transf
 
 ## Results at typical
 
-Typical is tt, 1.20 V, 27 C. The figures are those of the CI run of `signoff run signoff/quolna.toml` and `signoff run signoff/lna_core.toml` on commit 7ab444b (doc/design_notes.rst, The CI run), and doc/datasheet.rst gives them at every corner. "Extracted" means the drawn core as Magic extracts it (capacitance only) with bias_dac and strongarm from their schematics. Every row of the specification is met at every corner. The in-band ripple row of our own and the stretch row for input 1 dB compression at the two fast, cold corners are not, and stand in signoff/pending with their attempts.
+Typical is tt, 1.20 V, 27 C. The figures are those of the CI run of `signoff run signoff/quolna.toml` and `signoff run signoff/lna_core.toml` on commit cb303a4 (doc/design_notes.rst, The CI run), and doc/datasheet.rst gives them at every corner. "Extracted" means the drawn core as Magic extracts it (capacitance only) with bias_dac and strongarm from their schematics. Every row of the specification is met at every corner, the stretch row for input 1 dB compression included. The in-band ripple row of our own is not, and stands in signoff/pending with its attempts.
 
 | figure | value | specification | netlist | run |
 |---|---|---|---|---|
-| S21 at 60 GHz | 15.76 dB (11.48 dB worst, slow_hot) | at least 10 dB | extracted | sp |
-| smallest S21, 57 to 64 GHz | 14.33 dB (10.08 dB worst, slow_hot) | at least 10 dB (our own) | extracted | sp |
-| S21 ripple, 57 to 64 GHz | 2.46 dB (2.58 dB worst, fast_cold_wcs) | at most 2 dB (our own, not met) | extracted | sp |
-| noise figure at 60 GHz | 4.85 dB (6.48 dB worst, slow_hot) | at most 7 dB | extracted | sp |
-| largest S11, 57 to 64 GHz | -10.58 dB (-9.88 dB worst, fast_cold) | at most -7 dB | extracted | sp |
-| smallest Rollett K, 1 to 120 GHz | 2.81 (1.72 worst, fast_cold_wcs) | above 1 | extracted | sp |
-| largest abs(delta), 1 to 120 GHz | 0.962 (0.966 worst) | below 1 | extracted | sp |
-| over 20 mismatch samples: K at fast_cold_wcs, S21 and NF at slow_hot | 1.035, 10.92 dB and 6.97 dB worst | K above 1, S21 at least 10 dB, NF at most 7 dB (our own) | extracted | sp |
-| S21 of the core alone between its transformers | 15.73 dB (11.46 dB at slow_hot) | at least 10 dB | extracted | core |
-| gain of the whole circuit after calibration | 15.64 dB (11.29 dB worst, slow_hot) | at least 10 dB | extracted core, schematic DAC and comparator | calsim |
+| S21 at 60 GHz | 15.79 dB (11.55 dB worst, slow_hot) | at least 10 dB | extracted | sp |
+| smallest S21, 57 to 64 GHz | 14.21 dB (10.03 dB worst, slow_hot) | at least 10 dB (our own) | extracted | sp |
+| S21 ripple, 57 to 64 GHz | 2.76 dB (2.86 dB worst, fast_cold_wcs) | at most 2 dB (our own, not met) | extracted | sp |
+| noise figure at 60 GHz | 5.01 dB (6.70 dB worst, slow_hot) | at most 7 dB | extracted | sp |
+| largest S11, 57 to 64 GHz | -11.56 dB (-10.74 dB worst, slow_cold_bcs) | at most -7 dB | extracted | sp |
+| smallest Rollett K, 1 to 120 GHz | 2.72 (1.63 worst, fast_cold_wcs) | above 1 | extracted | sp |
+| largest abs(delta), 1 to 120 GHz | 0.904 (0.913 worst) | below 1 | extracted | sp |
+| over 20 mismatch samples: K and S11 at fast_cold_wcs, S21 and NF at slow_hot | 1.032, -10.36 dB, 10.72 dB and 6.90 dB worst | K above 1, S11 at most -7 dB, S21 at least 10 dB, NF at most 7 dB (our own) | extracted | sp |
+| S21 of the core alone between its transformers | 15.77 dB (11.54 dB at slow_hot) | at least 10 dB | extracted | core |
+| gain of the whole circuit after calibration | 15.66 dB (11.35 dB worst, slow_hot) | at least 10 dB | extracted core, schematic DAC and comparator | calsim |
 | cycles from reset release to cal_done | 30 | at most 40 | as calsim | calsim |
-| analog supply power after calibration | 11.30 mW | at most 22 mW | as calsim | calsim |
-| replica current error after calibration | 0.83 % (1.62 % worst of 20 samples at slow_cold) | at most 5 % in 20 samples at slow_cold | as calsim | calsim |
+| analog supply power after calibration | 11.28 mW | at most 22 mW | as calsim | calsim |
+| replica current error after calibration | 0.82 % (2.15 % worst of 20 samples at slow_cold) | at most 5 % in 20 samples at slow_cold | as calsim | calsim |
 | reference start-up | 538 ns (771 ns worst, slow_hot) | at most 1000 ns | as calsim | startup |
 | overshoot on the MSB trial step | 3.70 % | at most 10 % | as calsim | bias_step |
 | code-31 current lost 20 mV above the bias device | 0.11 % at slow_cold, 0.29 % at slow_cold_bcs | at most 0.5 % (our own) | as calsim | dac_compliance |
 | codes to spare at the 3-sigma points of the Qb to Qr ratio (0.737 and 1.358) | 5.7 low, 7.8 high (3.1 low at fast_cold, 2.8 high at slow_hot) | at least 1 (our own) | as calsim | dac_range |
-| model S21 against the extracted transistors | 0.024 dB (0.029 dB worst, slow_cold_bcs) | at most 0.5 dB | model and extracted core | model |
-| input 1 dB compression | -18.95 dBm (-21.31 dBm worst, fast_cold_wcs) | at least -20 dBm (stretch) | model | model |
-| model input 1 dB point against the transistors | 0.12 dB (0.28 dB worst, fast_cold_wcs) | at most 1 dB (our own) | model and extracted core | model |
+| model S21 against the extracted transistors | 0.011 dB (0.021 dB worst, slow_hot) | at most 0.5 dB | model and extracted core | model |
+| input 1 dB compression | -17.41 dBm (-19.68 dBm worst, fast_cold_wcs) | at least -20 dBm (stretch) | model | model |
+| model input 1 dB point against the transistors | 0.12 dB (0.18 dB worst, fast_cold_wcs) | at most 1 dB (our own) | model and extracted core | model |
+| model with its own parameter defaults against the transistors | 0.011 dB | at most 0.5 dB (our own) | model and extracted core | model |
 | failed checks of the logic testbench around the model | 0 of 16,411 | 0 | RTL and model | logic |
 | outputs unknown after reset | 0 | 0 | RTL in Icarus | logic |
 | detailed-route violations of cal_sar | 0 | 0 | stock OpenROAD flow | flow |
 | worst setup and hold slack with a 5 % derate | 3.064 and 0.602 ns slow, 4.142 and 0.187 ns fast | at least 0 | routed cal_sar with its extracted wiring | flow |
 | core area | 25,422 um2 (119.4 um by 212.9 um) | | layout | lna_core.toml |
 
-The calibration holds the replica's current, not the gain: S21 at 60 GHz spans 11.5 to 19.6 dB over the seven corners, because the devices' speed and the windings' loss follow process and temperature. The response still peaks at 48 to 50 GHz, below the band, which is why the ripple row is missed. Most of the spread over mismatch comes from the gain devices' own area rather than their current (`make area_split`, doc/design_notes.rst).
+The calibration holds the replica's current, not the gain: S21 at 60 GHz spans 11.6 to 19.5 dB over the seven corners, because the devices' speed and the windings' loss follow process and temperature. The response still peaks at 48 to 50 GHz, below the band, which is why the ripple row is missed. Most of the spread over mismatch comes from the gain devices' own area rather than their current (`make area_split`, doc/design_notes.rst).
 
 ## Ports
 
@@ -71,7 +72,7 @@ The calibration holds the replica's current, not the gain: S21 at 60 GHz spans 1
 | vdda | supply | 1.08 to 1.32 V, gain stages, bias, comparator. The macro has no supply clamp of its own, so vdda must come from a supply pad with a vdda-to-vss clamp (the kit's sg13g2_IOPadVdd has one), which also carries the return of an ESD zap into rf_in against vdda |
 | vddd | supply | 1.08 to 1.32 V, calibration logic, equal to vdda |
 | vss | ground | |
-| iref | input | reference current, 2.0 mA nominal, sourced into the replica collector; at most 10 pF on the pin. Its own 2.4 mW at 1.2 V is not in the analog supply power. It must hold its value with the pin at 0.65 vdda and stand the pin's swing during the search (0.18 to 1.22 V over typ, slow_cold and fast_cold, calsim on ccb3e21). S21 at slow_hot moves 0.03 dB per % of it, and the smallest S21 in the band stays at 10 dB only down to about 2 % low (the datasheet's Reference current section) |
+| iref | input | reference current, 2.0 mA nominal, sourced into the replica collector; at most 10 pF on the pin. Its own 2.4 mW at 1.2 V is not in the analog supply power. It must hold its value with the pin at 0.65 vdda and stand the pin's swing during the search (0.18 to 1.22 V over typ, slow_cold and fast_cold, calsim in the CI run on cb303a4). S21 at slow_hot moves 0.028 dB per % of it, and the smallest S21 in the band stays at 10 dB only down to about 1 % low (the datasheet's Reference current section) |
 | clk | input | 50 MHz calibration clock |
 | rst_n | input | active-low reset, released at least 1 us after vdda has settled within 1 % of its final value (a supply monitor or power-good, not a 90 % threshold, because a slow ramp would calibrate at a low supply) |
 | cal_done | output | high once the code is final |
@@ -102,7 +103,7 @@ Two commands then do the main job:
     make typical    # netlists, RTL, then every bench at the typical corner
     make test       # the measurement, model, flow-report, datasheet and cal_sar tests
 
-`make typical` runs every bench to its end even when one misses a row, keeps each run in build/signoff/BENCH_typ, prints one line a bench with its exit status, time and missed rows, and ends with an error if any row missed. Today the only row that does so is s21_ripple of sp (2.46 dB against at most 2 dB), a row of our own that stands in signoff/pending. The stretch row ip1db gates nothing. `make corners` does the same at CORNER. One bench at a time at typ, with `-j 2` and no mismatch samples, took about these times (commit cf01914):
+`make typical` runs every bench to its end even when one misses a row, keeps each run in build/signoff/BENCH_typ, prints one line a bench with its exit status, time and missed rows, and ends with an error if any row missed. Today the only row that does so is s21_ripple of sp (2.76 dB against at most 2 dB at typ), a row of our own that stands in signoff/pending. The stretch row ip1db gates nothing. `make corners` does the same at CORNER. One bench at a time at typ, with `-j 2` and no mismatch samples, took about these times (commit cf01914):
 
 | bench | time |
 |---|---|
