@@ -1,4 +1,5 @@
 """Split a gain stage's mismatch into the part that its current causes and the part of the device itself."""
+import concurrent.futures
 import math
 import pathlib
 import re
@@ -220,3 +221,17 @@ def run_variant(folder, deck, cells, init, names=PRINTED):
         return parse_printed(done.stdout, names)
     except SplitError as error:
         raise SplitError(f"{folder}: {error}") from None
+
+
+def run_all(jobs, calls):
+    """The result of each call, a tuple of a function and its arguments, by its key, in a pool of jobs threads."""
+    with concurrent.futures.ThreadPoolExecutor(jobs) as pool:
+        futures = {key: pool.submit(*call) for key, call in calls.items()}
+        return {key: future.result() for key, future in futures.items()}
+
+
+def write_report(text, path):
+    """Print a study's table and keep it in path."""
+    print(text)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text + "\n")

@@ -1,13 +1,12 @@
 #!/usr/bin/env python3
 # sp with the winding-to-winding capacitance of the non-flipped transformers halved and doubled
 import argparse
-import concurrent.futures
 import pathlib
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
-from area_figures import SplitError, run_variant, scale_element, spiceinit  # noqa: E402
+from area_figures import SplitError, run_all, run_variant, scale_element, spiceinit, write_report  # noqa: E402
 
 FIGURES = ["s21_db", "s11_max_db", "k_min", "delta_max", "nf_db", "k_frozen_min"]
 SCALES = [0.5, 1.0, 2.0]
@@ -26,9 +25,8 @@ def main():
     parser.add_argument("--jobs", type=int, default=1)
     args = parser.parse_args()
 
-    with concurrent.futures.ThreadPoolExecutor(args.jobs) as pool:
-        jobs = {(run.name, scale): pool.submit(simulate, run, scale, args.out) for run in args.runs for scale in SCALES}
-        results = {key: job.result() for key, job in jobs.items()}
+    results = run_all(args.jobs, {(run.name, scale): (simulate, run, scale, args.out)
+                                  for run in args.runs for scale in SCALES})
 
     lines = ["corner          ck    S21 (dB)  S11 (dB)  K      abs(delta)  NF (dB)  K frozen"]
     for run in args.runs:
@@ -43,8 +41,7 @@ def main():
                      f"K {worst['k_min']:.3f}, abs(delta) {worst['delta_max']:.3f}, NF {worst['nf_db']:.2f} dB, "
                      f"K frozen {worst['k_frozen_min']:.3f}")
     text = "\n".join(lines)
-    print(text)
-    (args.out / "ck_sensitivity.txt").write_text(text + "\n")
+    write_report(text, args.out / "ck_sensitivity.txt")
 
 
 if __name__ == "__main__":

@@ -1,13 +1,12 @@
 #!/usr/bin/env python3
 # sp's first pass with the reference current moved, for what S21 asks of the iref pin
 import argparse
-import concurrent.futures
 import pathlib
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
-from area_figures import SplitError, one_pass, run_variant, spiceinit  # noqa: E402
+from area_figures import SplitError, one_pass, run_all, run_variant, spiceinit, write_report  # noqa: E402
 
 FIGURES = ["code", "replica_ma", "s21_db", "s21_band_min_db", "nf_db", "k_min"]
 NOMINAL_MA = 2.0
@@ -43,10 +42,8 @@ def main():
     args = parser.parse_args()
     currents = sorted(set(args.currents) | {NOMINAL_MA, 0.95 * NOMINAL_MA, 1.05 * NOMINAL_MA})
 
-    with concurrent.futures.ThreadPoolExecutor(args.jobs) as pool:
-        jobs = {(run.name, current): pool.submit(simulate, run, current, args.out)
-                for run in args.runs for current in currents}
-        results = {key: job.result() for key, job in jobs.items()}
+    results = run_all(args.jobs, {(run.name, current): (simulate, run, current, args.out)
+                                  for run in args.runs for current in currents})
 
     lines = ["corner          iref (mA)  code  replica (mA)  S21 (dB)  band min (dB)  NF (dB)  K"]
     for run in args.runs:
@@ -66,8 +63,7 @@ def main():
                 lines.append(f"{run.name}: {label} reaches {S21_LIMIT_DB:g} dB at {fall:.3f} mA, "
                              f"{100 * (1 - fall / NOMINAL_MA):.1f} % below {NOMINAL_MA:g} mA")
     text = "\n".join(lines)
-    print(text)
-    (args.out / "iref_sensitivity.txt").write_text(text + "\n")
+    write_report(text, args.out / "iref_sensitivity.txt")
 
 
 if __name__ == "__main__":

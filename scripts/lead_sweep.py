@@ -1,13 +1,13 @@
 #!/usr/bin/env python3
 # sp with the inductance of the vdda package lead swept, and the value that gives the smallest K
 import argparse
-import concurrent.futures
 import pathlib
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
-from area_figures import SplitError, run_variant, set_parameter, smallest, spiceinit  # noqa: E402
+from area_figures import (SplitError, run_all, run_variant, set_parameter, smallest, spiceinit,  # noqa: E402
+                          write_report)
 
 FIGURES = ["s21_db", "s11_max_db", "k_min", "delta_max", "nf_db"]
 INDUCTANCES = [0.3e-9, 0.5e-9, 0.75e-9, 1.0e-9, 1.25e-9, 1.5e-9, 2.0e-9]
@@ -26,9 +26,7 @@ def main():
     parser.add_argument("--jobs", type=int, default=1)
     args = parser.parse_args()
 
-    with concurrent.futures.ThreadPoolExecutor(args.jobs) as pool:
-        jobs = {inductance: pool.submit(simulate, args.run, inductance, args.out) for inductance in INDUCTANCES}
-        results = {inductance: job.result() for inductance, job in jobs.items()}
+    results = run_all(args.jobs, {inductance: (simulate, args.run, inductance, args.out) for inductance in INDUCTANCES})
 
     lines = [f"{args.run.name}", "lead (nH)  S21 (dB)  S11 (dB)  K       abs(delta)  NF (dB)"]
     for inductance, r in results.items():
@@ -37,8 +35,7 @@ def main():
     worst = smallest(results, "k_min")
     lines.append(f"smallest K {results[worst]['k_min']:.4f} at {worst * 1e9:g} nH")
     text = "\n".join(lines)
-    print(text)
-    (args.out / f"lead_sweep_{args.run.name}.txt").write_text(text + "\n")
+    write_report(text, args.out / f"lead_sweep_{args.run.name}.txt")
 
 
 if __name__ == "__main__":

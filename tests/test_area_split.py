@@ -6,7 +6,7 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
 from area_figures import (SplitError, one_pass, parse_printed, pin_code, read_subckts, scale_element,  # noqa: E402
-                          set_parameter, shares, smallest, split_feed, stage_devices)
+                          run_all, set_parameter, shares, smallest, split_feed, stage_devices, write_report)
 
 CASES = ROOT / "tests" / "cases"
 
@@ -171,3 +171,23 @@ def test_smallest_either_order():
         smallest({}, "k_min")
     with pytest.raises(KeyError):
         smallest(results, "s21_db")
+
+
+def test_run_all_keeps_each_result_under_its_key():
+    results = run_all(3, {key: (pow, key, 2) for key in (5, 2, 9)})
+    assert results == {5: 25, 2: 4, 9: 81}
+
+
+def test_run_all_fails_when_a_call_fails():
+    def fails(_):
+        raise SplitError("no deck")
+
+    with pytest.raises(SplitError, match="no deck"):
+        run_all(2, {"good": (abs, -1), "bad": (fails, 0)})
+
+
+def test_write_report_prints_and_keeps_the_table(tmp_path, capsys):
+    path = tmp_path / "study" / "table.txt"
+    write_report("a  b\n1  2", path)
+    assert path.read_text() == "a  b\n1  2\n"
+    assert capsys.readouterr().out == "a  b\n1  2\n"
